@@ -1,0 +1,34 @@
+Design failures and their fixes
+===============================
+
+Each note gives what was seen, its cause and the change made. The runs named are schematic runs at the corner given.
+
+Slow sense-enable edge inflated the split
+-----------------------------------------
+
+In the first macro run at tt the split at sense enable was 170 to 210 mV at code 3, against about 140 mV expected from the read-path block run. Sense enable took 250 ps from 10 % to 90 %, because a single inverter after the starved stage drove the tails of all eight amplifiers. The latch began to amplify well before the 50 % point at which the split is taken. The timer now ends in three inverters of rising size (0.84/1.68, 2.1/4.2, 6.3/16.8 um), which gives an edge of about 80 to 130 ps over the corners (readrun, sae_rise_ps).
+
+Dummy wordline later than the read wordline
+-------------------------------------------
+
+The dummy wordline was enabled from a separately gated read enable, two stages behind the block line, so the replica bitline started late and every read carried about 20 mV of extra split. The block select now gates the dummy wordline with one three-input NAND of the block, the wordline enable and the read flag, so it has as many stages as the block line and rises with the read wordline.
+
+Split far above the window with a 70 fF sense node
+--------------------------------------------------
+
+With the sense node near 70 fF the bitline moved 0.54 mV/ps at tt, and the replica, detector, starved stage and sense-enable buffer took about 400 ps even at code 0. Code 0 gave 150 mV (readrun at tt), so no code met the 100 mV rule of the trim. The replica path could not be made short enough while keeping a sharp sense-enable edge, so the sense node was raised to about 160 fF by the MOS capacitor on each sense line (3/4.6 um), and the trim unit capacitor grew to 0.84/1.6 um to keep the step near 20 mV. The slope is now 0.25 mV/ps at tt.
+
+Sense-line capacitor on the latch nodes cost power
+--------------------------------------------------
+
+The first sense amplifier used the sense lines as its latch nodes, so each read swung the 160 fF sense line of every bit rail to rail. The power bench read 303 uW at tt against the 200 uW limit. The amplifier now passes the sense lines into a small latch through two PMOS isolation devices that turn off with sense enable. Only the split moves on the sense lines, and the latch resolves its own nodes of about 30 fF.
+
+Standby leakage of minimum-length PMOS
+--------------------------------------
+
+The leakage bench read 51.8 uA at ff, 1.98 V, 125 C against the 25 uA limit. A separate run of single devices at that corner showed 0.22 uA per um of width for a 0.15 um PMOS, 8 nA for 0.18 um and 0.03 nA for 0.25 um, against 0.2 nA for a 0.15 um NMOS. The off PMOS of the wordline drivers, registers and sense-enable driver carried most of it. Every logic PMOS is now at least 0.18 um long. The idle write mux also held the full supply across its drain and source, because one of the write lines sat low, so the write driver now keeps both lines high outside a write.
+
+The planned bitcell fault did not fail the noise margin
+-------------------------------------------------------
+
+The plan's planted fault, a pull-down sized like the access device (0.42/1.3 um), still gave 182 mV of read noise margin at the worst corner, because the long access device keeps the cell ratio near one. The planted fault is instead the two sizes entered on the wrong lines (pull-down 0.42/1.3, access 0.84/0.15), which gives 0 mV at tt (snm).

@@ -1,0 +1,74 @@
+Design review of the architecture
+=================================
+
+The architecture was reviewed against the specification and its locked limits by hand calculation, with no circuit simulation. Each finding below names the failing case, how serious it is, the change made to the design and the run or test that now covers it. A second reading of the plan added the two cases at the end of the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - Every read. A 0.42/0.25 access device reads about 100 uA, so the bitline moves 2 to 3 mV/ps and the replica path alone puts over 300 mV on the sense node at code 0.
+     - serious
+     - Access device lengthened (0.42/0.8 or longer) for about 40 uA, pull-up lengthened to keep the write. Sense node of 60 to 80 fF including the latch. Cell current and sense-node capacitance are taken per corner by block runs before the timer is sized.
+     - cellrun and timerrun block runs (README), split_low, split_high
+   * - DR2
+     - Power at tt. A bias stack copying a full read cell draws about 90 uA, so the total passes 200 uW.
+     - serious
+     - The timer bias is a scaled cell copy (several access devices in series with one pull-down) drawing at most 10 uA at tt.
+     - power, timerrun (i_bias_ua)
+   * - DR3
+     - A read with CEN rising at its hold time. A bias that follows the CEN pin starves the delay stage before SAE, and the read returns the old word. CEN falling at an ordinary setup time after a deselected cycle reads with the bias unsettled.
+     - serious
+     - The bias is on while the CEN pin is low or an access runs (rq_clock_generator, bias_en). CEN must fall t_wake before the edge after a deselected cycle. The starved stage is clamped while its bias is off.
+     - pattern (read_cen_hold and read_inverse phases)
+   * - DR4
+     - First read after wake or power-up. Inverse word 0 equals checkerboard word 31, so Q does not move and the access time becomes the read window, while a read with no SAE still scores no error.
+     - serious
+     - A priming read, then an order in which every timed read changes every bit of Q. A read without SAE counts 8 errors. The measurement fails outright when a timed read expects a bit that Q already holds.
+     - pattern, tests/test_pattern.py
+   * - DR5
+     - Production trim where code 7 is the first code with 100 mV. The guard step needs code 8. The no-pass case was undefined, and a search by errors alone picks a code far below the 100 mV point.
+     - serious
+     - Code 6 must reach 100 mV at every process. The trim target exits non-zero and writes nothing on no pass or overflow. The self-test runs at the applied code and does not search.
+     - not built yet (production trim target, self-test); listed in signoff/pending
+   * - DR6
+     - ss and fs at 1.62 V with a 14 to 15 mV step. The trimmed split is about 115 mV and the -30 % spread over supply and temperature leaves 80 mV or less.
+     - serious
+     - Trim step of 18 to 22 mV at every process, so the trimmed split is 120 to 140 mV.
+     - timerrun (step_ps against i_cell_ua), split_low and split_high at five corners
+   * - DR7
+     - Offset with a 0.5 um2 input pair. The kit's size factor gives 10 mV for the pair alone, and a minimum PMOS latch device adds 23 mV.
+     - serious
+     - Latch NMOS at least 2/0.6 and PMOS at least 1/0.5, their gate capacitance counted in the sense node.
+     - sa_offset
+   * - DR8
+     - Slow corners at the least CLK high time. CLK falling resets SAE and the latches, so the slow read (about 3 ns) sets the high time.
+     - moderate
+     - The least CLK high time is the larger of the slow read to output capture and the slow write. The pattern bench runs at it.
+     - pattern at ss and fs
+   * - DR9
+     - Corner choice. In this PDK sf is fast NMOS with slow PMOS, the reverse of the usual reading, so the write and split extremes sat at the wrong skew.
+     - moderate
+     - sf runs at 1.98 V and -40 C (largest split), fs at 1.62 V and 125 C (smallest split, slowest read, hardest write).
+     - every row at sf and fs
+   * - DR10
+     - CI time. A 5 ps transient step makes the pattern bench about 12 times slower than a 50 ps step with a 250 ps largest step and KLU.
+     - minor
+     - Every bench gives its step and largest step, and the macro benches use KLU. The pattern bench's CPU time per corner is recorded.
+     - README (run times)
+   * - R2-1
+     - Address aliasing. With even words 0x55 and odd words 0xAA the data depends on A[0] alone, so a block select with A[3] wired in place of A[4] (two words on one row) still reads correctly in both passes.
+     - serious
+     - The pattern bench adds a pass that writes a different value to every word (each odd word the complement of the even word below it) and reads all 32 back. Its errors count; it is left out of the access time. The self-test gets the same pass when it is built.
+     - pattern (write_unique and read_unique phases); self-test not built yet
+   * - R2-2
+     - Precharge recovery after a write. A write pulls a bitline to 0 V, while the checked reads near a write read the same data, so a residue left by a short CLK low time helps them. A write of 0x55 followed by a read of 0xAA from another row of the same sub-block can fail.
+     - serious
+     - A least CLK low time is given and the pattern bench runs at it. In each sub-block a write is followed in the next cycle by a checked read of the opposite data from another row.
+     - pattern (write_before_opposite_read and opposite_read phases)

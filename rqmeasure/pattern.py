@@ -1,0 +1,168 @@
+"""Errors, access time and bitline split of the pattern bench.
+
+Run as a signoff post script: reads pattern.dat from $SIGNOFF_DIR and the
+edge table benches/pattern_sequence.csv, prints the figures.
+"""
+
+import csv
+import dataclasses
+import os
+import pathlib
+import sys
+
+from .waveform import MeasurementError, crossing, read_wrdata, sample
+
+BITS = 8
+SAMPLE_BEFORE_EDGE = 0.1e-9
+
+
+@dataclasses.dataclass
+class Edge:
+    t_rise: float
+    op: str
+    addr: int
+    data: int
+    timed: bool
+    phase: str
+
+
+@dataclasses.dataclass
+class Result:
+    errors: int
+    access_ns: float
+    split_min_mv: float
+    split_max_mv: float
+    reads: int
+
+
+def read_sequence(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"sequence file {path} is missing")
+    edges = []
+    with open(path, newline="") as handle:
+        for number, row in enumerate(csv.DictReader(handle), start=2):
+            try:
+                edge = Edge(float(row["t_rise_ns"]) * 1e-9, row["op"], int(row["addr"]),
+                            int(row["data"]), row["timed"] == "1", row["phase"])
+            except (KeyError, TypeError, ValueError):
+                raise MeasurementError(f"{path}:{number}: unparsed row {row}") from None
+            if edge.op not in ("R", "W", "N"):
+                raise MeasurementError(f"{path}:{number}: unknown operation {edge.op!r}")
+            edges.append(edge)
+    if not edges:
+        raise MeasurementError(f"sequence file {path} has no edges")
+    return edges
+
+
+def normalise(columns):
+    """Keys without v( ) and without the instance prefix of the macro."""
+    named = {}
+    for name, values in columns.items():
+        key = name
+        if key.startswith("v(") and key.endswith(")"):
+            key = key[2:-1]
+        if key.startswith("xdut."):
+            key = key[5:]
+        named[key] = values
+    return named
+
+
+def required_columns():
+    names = ["clk", "sae"] + [f"q{j}" for j in range(BITS)]
+    names += [f"sbl{j}" for j in range(BITS)] + [f"sblb{j}" for j in range(BITS)]
+    return names
+
+
+def analyse(columns, edges, vdd):
+    wave = normalise(columns)
+    missing = [name for name in required_columns() if name not in wave]
+    if missing:
+        raise MeasurementError(f"waveform lacks {', '.join(missing)}")
+    time = wave["time"]
+    half = vdd / 2
+    errors = 0
+    access = []
+    splits = []
+    reads = 0
+    held = None
+
+    for index, edge in enumerate(edges):
+        if index + 1 < len(edges):
+            stop = edges[index + 1].t_rise
+        else:
+            stop = time[-1]
+        if stop > time[-1] + 1e-12:
+            raise MeasurementError(f"record ends at {time[-1]:.4g} s, before the edge at {stop:.4g} s")
+        if edge.op != "R":
+            continue
+        reads += 1
+
+        if edge.timed:
+            if held is None:
+                raise MeasurementError(f"timed read at {edge.t_rise:.4g} s has no earlier read to change from")
+            same = ~(held ^ edge.data) & 0xFF
+            if same:
+                raise MeasurementError(
+                    f"timed read at {edge.t_rise:.4g} s expects bits {same:#04x} that Q already holds")
+        held = edge.data
+
+        t_sae = crossing(time, wave["sae"], half, True, edge.t_rise, stop)
+        if t_sae is None:
+            errors += BITS
+            continue
+
+        for j in range(BITS):
+            bit = (edge.data >> j) & 1
+            difference = sample(time, wave[f"sbl{j}"], t_sae) - sample(time, wave[f"sblb{j}"], t_sae)
+            splits.append(1000 * difference * (1 if bit else -1))
+
+        t_clock = crossing(time, wave["clk"], half, True, edge.t_rise - 0.2e-9, stop)
+        if t_clock is None:
+            raise MeasurementError(f"no rising clock near {edge.t_rise:.4g} s")
+        at = min(stop - SAMPLE_BEFORE_EDGE, time[-1])
+        for j in range(BITS):
+            bit = (edge.data >> j) & 1
+            read_bit = 1 if sample(time, wave[f"q{j}"], at) > half else 0
+            if read_bit != bit:
+                errors += 1
+                continue
+            if edge.timed:
+                t_q = crossing(time, wave[f"q{j}"], half, bool(bit), t_clock, stop)
+                if t_q is None:
+                    errors += 1
+                else:
+                    access.append(t_q - t_clock)
+
+    if reads == 0:
+        raise MeasurementError("the sequence holds no read")
+    if not access:
+        raise MeasurementError("no timed read gave an access time")
+    if not splits:
+        raise MeasurementError("sense enable never fired, so no split was taken")
+    return Result(errors, max(access) * 1e9, min(splits), max(splits), reads)
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("rqmeasure.pattern: SIGNOFF_VDD is not set to a number", file=sys.stderr)
+        return 1
+    sequence = pathlib.Path(__file__).resolve().parent.parent / "benches" / "pattern_sequence.csv"
+    try:
+        columns = read_wrdata(folder / "pattern.dat")
+        result = analyse(columns, read_sequence(sequence), vdd)
+    except MeasurementError as error:
+        print(f"rqmeasure.pattern: {error}", file=sys.stderr)
+        return 1
+    print(f"errors = {result.errors}")
+    print(f"access_ns = {result.access_ns:.4f}")
+    print(f"split_min_mv = {result.split_min_mv:.2f}")
+    print(f"split_max_mv = {result.split_max_mv:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

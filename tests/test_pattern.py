@@ -1,0 +1,186 @@
+import numpy as np
+import pytest
+
+from rqmeasure.pattern import Edge, analyse, main, read_sequence
+from rqmeasure.waveform import MeasurementError, read_wrdata
+
+VDD = 1.8
+PERIOD = 8e-9
+STEP = 10e-12
+
+
+def ramp(time, at, start, end, width=50e-12):
+    """A straight edge from start to end beginning at a time."""
+    share = np.clip((time - at) / width, 0, 1)
+    return start + (end - start) * share
+
+
+def waveform(reads, stop=None):
+    """Synthetic record of a read sequence.
+
+    reads: list of (t_rise, data, q_delay, sae_delay, split_mv); q_delay None
+    leaves Q where it was, sae_delay None keeps sense enable low.
+    """
+    stop = stop or reads[-1][0] + PERIOD
+    time = np.arange(0, stop + STEP, STEP)
+    columns = {"time": time, "v(clk)": np.zeros_like(time), "v(xdut.sae)": np.zeros_like(time)}
+    q = [np.zeros_like(time) for _ in range(8)]
+    sbl = [np.full_like(time, VDD) for _ in range(8)]
+    sblb = [np.full_like(time, VDD) for _ in range(8)]
+    previous = 0
+    for t_rise, data, q_delay, sae_delay, split_mv in reads:
+        columns["v(clk)"] += ramp(time, t_rise, 0, VDD) - ramp(time, t_rise + 4e-9, 0, VDD)
+        if sae_delay is not None:
+            columns["v(xdut.sae)"] += ramp(time, t_rise + sae_delay, 0, VDD) - ramp(time, t_rise + 4e-9, 0, VDD)
+        for j in range(8):
+            bit = (data >> j) & 1
+            low = sbl[j] if bit == 0 else sblb[j]
+            window = (time > t_rise) & (time < t_rise + 4e-9)
+            low[window] = VDD - split_mv / 1000
+            if q_delay is not None:
+                old = (previous >> j) & 1
+                q[j] += ramp(time, t_rise + q_delay, 0, (bit - old) * VDD)
+        if q_delay is not None:
+            previous = data
+    for j in range(8):
+        columns[f"v(q{j})"] = q[j]
+        columns[f"v(xdut.sbl{j})"] = sbl[j]
+        columns[f"v(xdut.sblb{j})"] = sblb[j]
+    return columns
+
+
+def edges_of(reads, timed=True):
+    edges = [Edge(t, "R", 0, data, timed and k > 0, "") for k, (t, data, *_rest) in enumerate(reads)]
+    return edges
+
+
+def test_known_access_and_split():
+    reads = [(10e-9, 0xAA, 1.0e-9, 0.6e-9, 100), (18e-9, 0x55, 1.5e-9, 0.7e-9, 120)]
+    result = analyse(waveform(reads), edges_of(reads), VDD)
+    assert result.errors == 0
+    # q crosses half swing 25 ps into its edge, the clock 25 ps into its own
+    assert result.access_ns == pytest.approx(1.5, abs=0.02)
+    assert result.split_min_mv == pytest.approx(100, abs=1)
+    assert result.split_max_mv == pytest.approx(120, abs=1)
+
+
+@pytest.mark.parametrize("order", [(1.2e-9, 1.7e-9), (1.7e-9, 1.2e-9)])
+def test_worst_access_in_both_orders(order):
+    reads = [(10e-9, 0xAA, 1.0e-9, 0.5e-9, 150),
+             (18e-9, 0x55, order[0], 0.5e-9, 90),
+             (26e-9, 0xAA, order[1], 0.5e-9, 210)]
+    result = analyse(waveform(reads), edges_of(reads), VDD)
+    assert result.access_ns == pytest.approx(1.7, abs=0.02)
+    assert result.split_min_mv == pytest.approx(90, abs=1)
+    assert result.split_max_mv == pytest.approx(210, abs=1)
+
+
+@pytest.mark.parametrize("splits", [(90, 210), (210, 90)])
+def test_split_extremes_in_both_orders(splits):
+    reads = [(10e-9, 0xAA, 1.0e-9, 0.5e-9, 150),
+             (18e-9, 0x55, 1.0e-9, 0.5e-9, splits[0]),
+             (26e-9, 0xAA, 1.0e-9, 0.5e-9, splits[1])]
+    result = analyse(waveform(reads), edges_of(reads), VDD)
+    assert result.split_min_mv == pytest.approx(90, abs=1)
+    assert result.split_max_mv == pytest.approx(210, abs=1)
+
+
+def test_split_of_wrong_sign_is_negative():
+    reads = [(10e-9, 0xAA, 1.0e-9, 0.5e-9, 100), (18e-9, 0x55, 1.0e-9, 0.5e-9, 100)]
+    columns = waveform(reads)
+    # swap the sense lines of bit 0 so its split opposes the data
+    columns["v(xdut.sbl0)"], columns["v(xdut.sblb0)"] = columns["v(xdut.sblb0)"], columns["v(xdut.sbl0)"]
+    result = analyse(columns, edges_of(reads), VDD)
+    assert result.split_min_mv == pytest.approx(-100, abs=1)
+
+
+def test_missing_sense_enable_is_an_error_per_bit():
+    reads = [(10e-9, 0xAA, 1.0e-9, 0.5e-9, 100), (18e-9, 0x55, 1.0e-9, None, 100),
+             (26e-9, 0xAA, 1.0e-9, 0.5e-9, 100)]
+    result = analyse(waveform(reads), edges_of(reads), VDD)
+    assert result.errors == 8
+
+
+def test_read_without_q_transition_is_an_error():
+    reads = [(10e-9, 0xAA, 1.0e-9, 0.5e-9, 100),
+             (18e-9, 0x55, 1.0e-9, 0.5e-9, 100),
+             (26e-9, 0xAA, 1.0e-9, 0.5e-9, 100)]
+    columns = waveform(reads)
+    # bit 0 stuck low: wrong after the second read, no edge in the third
+    columns["v(q0)"] = np.zeros_like(columns["time"])
+    result = analyse(columns, edges_of(reads), VDD)
+    assert result.errors == 2
+    assert result.access_ns == pytest.approx(1.0, abs=0.02)
+
+
+def test_late_edge_of_wrong_direction_is_an_error():
+    reads = [(10e-9, 0xAA, 1.0e-9, 0.5e-9, 100), (18e-9, 0x55, 1.0e-9, 0.5e-9, 100)]
+    columns = waveform(reads)
+    columns["v(q0)"] = VDD - columns["v(q0)"]
+    result = analyse(columns, edges_of(reads), VDD)
+    assert result.errors == 2
+
+
+def test_timed_read_of_held_value_fails():
+    reads = [(10e-9, 0xAA, 1.0e-9, 0.5e-9, 100), (18e-9, 0xAB, 1.0e-9, 0.5e-9, 100)]
+    with pytest.raises(MeasurementError, match="already holds"):
+        analyse(waveform(reads), edges_of(reads), VDD)
+
+
+def test_short_record_fails():
+    reads = [(10e-9, 0xAA, 1.0e-9, 0.5e-9, 100), (18e-9, 0x55, 1.0e-9, 0.5e-9, 100)]
+    columns = waveform(reads, stop=20e-9)
+    edges = edges_of(reads) + [Edge(26e-9, "R", 0, 0xAA, True, "")]
+    with pytest.raises(MeasurementError, match="record ends"):
+        analyse(columns, edges, VDD)
+
+
+def test_missing_column_fails():
+    reads = [(10e-9, 0xAA, 1.0e-9, 0.5e-9, 100), (18e-9, 0x55, 1.0e-9, 0.5e-9, 100)]
+    columns = waveform(reads)
+    del columns["v(xdut.sblb3)"]
+    with pytest.raises(MeasurementError, match="sblb3"):
+        analyse(columns, edges_of(reads), VDD)
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_wrdata_reads_named_columns(tmp_path):
+    path = write(tmp_path / "w.dat", " time v(a) v(b)\n 0 1 2\n 1e-9 3 4\n 2e-9 5 6\n")
+    columns = read_wrdata(path, required=["v(a)"])
+    assert list(columns["v(b)"]) == [2, 4, 6]
+
+
+@pytest.mark.parametrize("text, message", [
+    (" time v(a)\n 0 1\n 1e-9 x\n 2e-9 2\n", "unparsed"),
+    (" time v(a)\n 0 1\n 1e-9\n 2e-9 2\n", "fields"),
+    (" v(a) time\n 0 1\n 1 2\n 2 3\n", "header"),
+    (" time v(a)\n 2e-9 1\n 1e-9 2\n 3e-9 2\n", "backwards"),
+    (" time v(a)\n", "no data"),
+])
+def test_garbled_wrdata_fails(tmp_path, text, message):
+    with pytest.raises(MeasurementError, match=message):
+        read_wrdata(write(tmp_path / "w.dat", text))
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        read_wrdata(tmp_path / "none.dat")
+    with pytest.raises(MeasurementError, match="missing"):
+        read_sequence(tmp_path / "none.csv")
+
+
+def test_garbled_sequence_fails(tmp_path):
+    path = write(tmp_path / "s.csv", "t_rise_ns,op,addr,data,timed,phase\n10,R,zero,5,0,x\n")
+    with pytest.raises(MeasurementError, match="unparsed"):
+        read_sequence(path)
+
+
+def test_main_fails_without_waveform(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert main() == 1
+    assert "missing" in capsys.readouterr().err
