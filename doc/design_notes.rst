@@ -32,3 +32,26 @@ The planned bitcell fault did not fail the noise margin
 -------------------------------------------------------
 
 The plan's planted fault, a pull-down sized like the access device (0.42/1.3 um), still gave 182 mV of read noise margin at the worst corner, because the long access device keeps the cell ratio near one. The planted fault is instead the two sizes entered on the wrong lines (pull-down 0.42/1.3, access 0.84/0.15), which gives 0 mV at tt (snm).
+
+Power above the limit (open)
+----------------------------
+
+The power bench at tt reads above the 200 uW limit. The attempts so far, each a run of the power bench at tt on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - power
+   * - 1
+     - sense lines as the latch nodes
+     - 303 uW
+   * - 2
+     - isolated latch, logic PMOS at least 0.18 um long
+     - 257 uW
+   * - 3
+     - write-driver pull-ups narrowed to 1.26 um
+     - 251 uW
+
+A run with each block class on its own supply (attempt 2, 50 MHz, alternating write and read with every bit changing) gave these average currents: sense amplifiers 25.7 uA, write drivers 21.7 uA, clock generator 21.4 uA, timer 19.7 uA (of which 9.3 uA is the bias), registers 18.5 uA, block select 13.2 uA, output latches 8.9 uA (7.2 uA of it is the 20 fF loads), sub-blocks 8.0 uA, wordline drivers 5.8 uA, predecoder 0.4 uA. No single block carries the excess, so the remaining 28 % has to come from several of them: shared clock phases in the registers, a smaller latch, and a lower bias current with a wider mirror.
