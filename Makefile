@@ -41,6 +41,7 @@ blockruns: netlists
 	@for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim signoff/raven_quad.toml cellrun --corner $$corner; \
 	  $(SIGNOFF) sim signoff/raven_quad.toml timerrun --corner $$corner; \
+	  $(SIGNOFF) sim signoff/raven_quad.toml readrun --corner $$corner; \
 	done
 
 clean:

@@ -53,5 +53,8 @@ The power bench at tt reads above the 200 uW limit. The attempts so far, each a 
    * - 3
      - write-driver pull-ups narrowed to 1.26 um
      - 251 uW
+   * - 4, not adopted
+     - on top of 3, latch NMOS 2.5/0.6, latch PMOS 1.2/0.5 and tail 2.5 um
+     - 240 uW
 
-A run with each block class on its own supply (attempt 2, 50 MHz, alternating write and read with every bit changing) gave these average currents: sense amplifiers 25.7 uA, write drivers 21.7 uA, clock generator 21.4 uA, timer 19.7 uA (of which 9.3 uA is the bias), registers 18.5 uA, block select 13.2 uA, output latches 8.9 uA (7.2 uA of it is the 20 fF loads), sub-blocks 8.0 uA, wordline drivers 5.8 uA, predecoder 0.4 uA. No single block carries the excess, so the remaining 28 % has to come from several of them: shared clock phases in the registers, a smaller latch, and a lower bias current with a wider mirror.
+A run with each block class on its own supply (attempt 2, 50 MHz, alternating write and read with every bit changing) gave these average currents: sense amplifiers 25.7 uA, write drivers 21.7 uA, clock generator 21.4 uA, timer 19.7 uA (of which 9.3 uA is the bias), registers 18.5 uA, block select 13.2 uA, output latches 8.9 uA (7.2 uA of it is the 20 fF loads), sub-blocks 8.0 uA, wordline drivers 5.8 uA, predecoder 0.4 uA. Attempt 4 gave 4.93 mV of offset sigma over the 30 samples at tt (offset bench), but its pattern runs at the slow corners were not made, so it is not in the design. No single block carries the excess, so the 20 % still to be saved has to come from several of them: shared clock phases in the registers, a smaller latch, and a lower bias current with a wider mirror.

@@ -16,7 +16,7 @@ The architecture was reviewed against the specification and its locked limits by
      - Every read. A 0.42/0.25 access device reads about 100 uA, so the bitline moves 2 to 3 mV/ps and the replica path alone puts over 300 mV on the sense node at code 0.
      - serious
      - Access device lengthened (0.42/0.8 or longer) for about 40 uA, pull-up lengthened to keep the write. Sense node of 60 to 80 fF including the latch. Cell current and sense-node capacitance are taken per corner by block runs before the timer is sized.
-     - cellrun and timerrun block runs (README), split_low, split_high
+     - cellrun, readrun and timerrun block runs (README), split_low, split_high
    * - DR2
      - Power at tt. A bias stack copying a full read cell draws about 90 uA, so the total passes 200 uW.
      - serious

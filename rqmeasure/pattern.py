@@ -41,15 +41,16 @@ def read_sequence(path):
         raise MeasurementError(f"sequence file {path} is missing")
     edges = []
     with open(path, newline="") as handle:
-        for number, row in enumerate(csv.DictReader(handle), start=2):
-            try:
-                edge = Edge(float(row["t_rise_ns"]) * 1e-9, row["op"], int(row["addr"]),
-                            int(row["data"]), row["timed"] == "1", row["phase"])
-            except (KeyError, TypeError, ValueError):
-                raise MeasurementError(f"{path}:{number}: unparsed row {row}") from None
-            if edge.op not in ("R", "W", "N"):
-                raise MeasurementError(f"{path}:{number}: unknown operation {edge.op!r}")
-            edges.append(edge)
+        lines = [line for line in handle if not line.startswith("#")]
+    for number, row in enumerate(csv.DictReader(lines), start=2):
+        try:
+            edge = Edge(float(row["t_rise_ns"]) * 1e-9, row["op"], int(row["addr"]),
+                        int(row["data"]), row["timed"] == "1", row["phase"])
+        except (KeyError, TypeError, ValueError):
+            raise MeasurementError(f"{path}:{number}: unparsed row {row}") from None
+        if edge.op not in ("R", "W", "N"):
+            raise MeasurementError(f"{path}:{number}: unknown operation {edge.op!r}")
+        edges.append(edge)
     if not edges:
         raise MeasurementError(f"sequence file {path} has no edges")
     return edges

@@ -35,7 +35,62 @@ Raven-Quad is a synchronous single-port SRAM hard macro of 32 words by 8 bits on
 
 Every figure below is from the transistor schematic (no layout is drawn yet) and names the run that made it. The limits are the specification's.
 
-RESULTS_TABLE
+The table comes from `signoff run signoff/raven_quad.toml` inside `.ci/run` on a clean clone of commit f4d95ef, at the five corners of the locked limits (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.98 V -40 C, fs 1.62 V 125 C) with the trim codes of trim/codes.spice. "Worst" is the worst corner.
+
+| row | limit | tt | ss | ff | sf | fs | worst | status |
+|---|---|---|---|---|---|---|---|---|
+| errors, all 256 bits, three patterns (pattern) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| access time, CLK to Q, 20 fF (pattern) | at most 6 ns | 2.45 | 3.53 | 1.96 | 1.90 | 3.70 | 3.70 ns | met |
+| split at sense enable, smallest (pattern) | at least 80 mV | 115.6 | 101.3 | 123.1 | 100.1 | 115.8 | 100.1 mV | met |
+| split at sense enable, largest (pattern) | at most 300 mV | 139.5 | 156.6 | 131.9 | 120.4 | 179.1 | 179.1 mV | met |
+| read SNM at 1.62 V, -40 and 125 C (snm) | at least 130 mV | 467.5 | 480.8 | 451.7 | 419.4 | 505.3 | 419.4 mV | met |
+| sense-amplifier offset sigma, 30 seeds (offset) | at most 12 mV | 3.72 | | | | | 3.72 mV | met |
+| power, 50 MHz, alternating write and read (power) | at most 200 uW | 250.6 | | | | | 250.6 uW | open |
+| standby leakage, 1.98 V, 125 C (leakage) | at most 25 uA | | | 1.35 | | | 1.35 uA | met |
+| read energy against all sub-blocks enabled, stretch (energy) | at most 65 % | 68.6 | | | | | 68.6 % | missed |
+| retention at 1.2 V, 125 C, stretch (retention) | 0 errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| model split against transistors (model) | at most 15 % | | | | | | | not built |
+| self-test bench, reset test and flow (logic, reset, flow) | | | | | | | | not built |
+
+The pattern bench writes and reads the checkerboard (even words 0x55, odd words 0xAA), its inverse, and a pass with a different value in every word, and it checks a read of opposite data right after a write in each sub-block. A read takes 6.09 pJ, against 8.88 pJ for the same macro with every sub-block enabled (energy at tt). Open rows and parts not yet built are listed in signoff/pending with their reasons, and doc/design_notes.rst records the attempts on power.
+
+## Interface timing
+
+The pattern bench runs every access at the least times below, with inputs driven through 50 ohm with 50 ps edges and 20 fF on each output. They hold at the five corners of the results table.
+
+| parameter | value | reason |
+|---|---|---|
+| CLK high, least | 5.0 ns | slowest read, CLK rise to the output latch closed (3.7 ns at fs), with margin |
+| CLK low, least | 3.0 ns | bitline and sense-line precharge after a write, ahead of an opposite read |
+| input setup to CLK rise | 3.0 ns | inputs change at the falling edge in the bench |
+| input hold after CLK rise | 0.3 ns | CEN rises at this time after the read of word 31 |
+| t_wake, CEN fall to CLK rise after a deselected cycle | 5.0 ns | the timer bias settles within 2 % in 4.6 ns at fs (timerrun) |
+
+## Block runs
+
+The read path was sized from block runs at each corner before the timer was fixed. The figures come from `make blockruns` on the schematic: cellrun (cell current, local bitline capacitance, replica trip), readrun (one sub-block, two sense amplifiers and the timer through real wordline drivers, codes 0 to 7) and timerrun (the timer alone). The sense-node capacitance is the cell current divided by the bitline slope.
+
+| corner | cell current (uA) | local bitline (fF) | replica trip (ps) | sense node (fF) | slope (mV/ps) | step (ps) | step (mV) | WL to SAE, code 0 (ps) | split, code 0 (mV) | split, code 6 (mV) | timer bias (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 40.1 | 6.7 | 94 | 158 | 0.253 | 89 | 22.5 | 513 | 90 | 225 | 9.3 |
+| ss | 33.3 | 7.1 | 100 | 170 | 0.195 | 113 | 20.6 | 746 | 111 | 247 | 6.6 |
+| ff | 43.8 | 6.4 | 92 | 159 | 0.275 | 69 | 18.8 | 407 | 74 | 187 | 11.5 |
+| sf | 69.1 | 6.2 | 65 | 162 | 0.427 | 56 | 23.6 | 388 | 108 | 250 | 14.0 |
+| fs | 21.5 | 7.3 | 148 | 157 | 0.137 | 143 | 19.5 | 723 | 73 | 190 | 5.5 |
+
+Code 0 must stay below 100 mV and code 6 reach 100 mV at every process, and a trim step should be 18 to 22 mV. Code 6 reaches 187 mV or more everywhere. Code 0 is above 100 mV at ss and sf (at their -40 C corners), and the step is 18.8 mV at ff and 23.6 mV at sf, so the trim range is still open. trim/codes.spice holds chosen codes (tt 2, ss 1, ff 3, sf 1, fs 3), picked by the rule of the production trim from these runs, until the trim target is built.
+
+## Run time
+
+The kit's transistor subcircuits carry their own model cards, so ngspice spends about 3.5 minutes expanding the netlist of one macro, and the expansion grows faster than the device count. Each macro bench therefore holds one macro, and the energy comparison runs its two designs in two ngspice runs.
+
+One run of `.ci/run` on a clean clone of commit f4d95ef on this 8-core machine took 34 minutes of wall time (170 CPU minutes), with one thread per ngspice run. The pattern bench took these times on one core each, the longest runs of the whole set:
+
+| corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| pattern bench, CPU minutes | 25.7 | 26.2 | 25.0 | 34.0 | 24.0 |
+
+The other macro benches took 4 to 5 minutes each (power, leakage, energy, and retention at each corner).
 
 ## Set-up
 
