@@ -11,7 +11,7 @@ In the first macro run at tt the split at sense enable was 170 to 210 mV at code
 Dummy wordline later than the read wordline
 -------------------------------------------
 
-The dummy wordline was enabled from a separately gated read enable, two stages behind the block line, so the replica bitline started late and every read carried about 20 mV of extra split. The block select now gates the dummy wordline with one three-input NAND of the block, the wordline enable and the read flag, so it has as many stages as the block line and rises with the read wordline.
+The dummy wordline was enabled from a separately gated read enable, two stages behind the block line, so the replica bitline started late. Together with the slow edge above it explains the gap between the first macro run and the block run; the two causes were not measured apart. The block select now gates the dummy wordline with one three-input NAND of the block, the wordline enable and the read flag, so it has as many stages as the block line and rises with the read wordline.
 
 Split far above the window with a 70 fF sense node
 --------------------------------------------------
