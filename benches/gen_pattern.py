@@ -122,6 +122,61 @@ def build_pattern():
     return seq
 
 
+def build_subblock():
+    """Block 0 alone: checkerboard, inverse and a different value in every
+    word, each pass read back, and a write followed by an opposite read."""
+    words = 8
+    seq = Sequence()
+    seq.wake(LOW_NS + 10.0)
+
+    for w in range(words):
+        seq.cycle("W", w, CHECKERBOARD[w], phase="write_checkerboard")
+    seq.cycle("R", words - 1, CHECKERBOARD[words - 1], phase="priming")
+    for w in range(words):
+        seq.cycle("R", w, CHECKERBOARD[w], timed=True, phase="read_checkerboard")
+
+    for w in range(words):
+        seq.cycle("W", w, INVERSE[w], phase="write_inverse")
+    seq.cycle("R", words - 1, INVERSE[words - 1], timed=True, phase="read_inverse")
+    for w in range(words):
+        seq.cycle("R", w, INVERSE[w], timed=True, phase="read_inverse")
+
+    for w in range(words):
+        seq.cycle("W", w, UNIQUE[w], phase="write_unique")
+    seq.cycle("W", 0, UNIQUE[0], phase="write_before_opposite_read")
+    seq.cycle("R", 1, UNIQUE[1], phase="opposite_read")
+    for w in range(words):
+        seq.cycle("R", w, UNIQUE[w], phase="read_unique")
+    seq.stop_ns = seq.time
+    return seq
+
+
+def build_skew():
+    """A write and a read of word 0, for the dummy wordline against the read wordline."""
+    seq = Sequence()
+    seq.wake(LOW_NS + 10.0)
+    seq.cycle("W", 0, 0x55, phase="setup")
+    seq.measure_from_ns = seq.time
+    seq.cycle("R", 0, 0x55, phase="measured")
+    seq.stop_ns = seq.time
+    return seq
+
+
+def build_readpath():
+    """Word 0 written 0x55 and word 1 0xAA, then each read once, for the read
+    path through the real control at every trim code."""
+    seq = Sequence()
+    seq.wake(LOW_NS + 10.0)
+    seq.cycle("W", 0, 0x55, phase="setup")
+    seq.cycle("W", 1, 0xAA, phase="setup")
+    seq.read_first_ns = seq.time
+    seq.cycle("R", 0, 0x55, phase="measured")
+    seq.read_second_ns = seq.time
+    seq.cycle("R", 1, 0xAA, phase="measured")
+    seq.stop_ns = seq.time
+    return seq
+
+
 def build_power():
     """50 MHz, a write then a read of the word just written, each read
     giving the inverse of the one before; two warm-up pairs, then eight."""
@@ -213,7 +268,8 @@ def write_retention_checks(path):
     for word in range(WORDS):
         block, row = divmod(word, 8)
         for bit in range(8):
-            node = f"v(xdut.xsub{block}.xcell_{row}_{bit}.q)[last]"
+            # net names of the extracted sub-block
+            node = f"v(xdut.xsub{block}.xcell_{row}_{bit}_q)[last]"
             wrong = f"{node} lt half" if (CHECKERBOARD[word] >> bit) & 1 else f"{node} gt half"
             lines.append(f"let errors = errors + ({wrong})")
     lines.append('echo "errors = $&errors"')
@@ -225,6 +281,11 @@ def main():
     pattern = build_pattern()
     write_stimulus(pattern, folder / "pattern_stimulus.spice")
     write_sequence(pattern, folder / "pattern_sequence.csv")
+    subblock = build_subblock()
+    write_stimulus(subblock, folder / "subblock_stimulus.spice")
+    write_sequence(subblock, folder / "subblock_sequence.csv")
+    write_stimulus(build_skew(), folder / "skew_stimulus.spice", ["measure_from"])
+    write_stimulus(build_readpath(), folder / "readpath_stimulus.spice", ["read_first", "read_second"])
     write_stimulus(build_power(), folder / "power_stimulus.spice", ["measure_from"])
     write_stimulus(build_checkerboard_hold(60.0), folder / "hold_stimulus.spice", ["hold_from"])
     write_stimulus(build_energy(), folder / "energy_stimulus.spice", ["measure_from"])

@@ -1,19 +1,3 @@
 raven-quad pattern bench
-.include dut.spice
-.include pattern_stimulus.spice
-
-vdd vdd_macro 0 {vdd}
-
-.options klu
-.save v(clk) v(xdut.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-+ v(xdut.sbl0) v(xdut.sblb0) v(xdut.sbl1) v(xdut.sblb1) v(xdut.sbl2) v(xdut.sblb2) v(xdut.sbl3) v(xdut.sblb3)
-+ v(xdut.sbl4) v(xdut.sblb4) v(xdut.sbl5) v(xdut.sblb5) v(xdut.sbl6) v(xdut.sblb6) v(xdut.sbl7) v(xdut.sblb7)
-.tran 50p {t_stop} 0 250p
-
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata pattern.dat v(clk) v(xdut.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xdut.sbl0) v(xdut.sblb0) v(xdut.sbl1) v(xdut.sblb1) v(xdut.sbl2) v(xdut.sblb2) v(xdut.sbl3) v(xdut.sblb3) v(xdut.sbl4) v(xdut.sblb4) v(xdut.sbl5) v(xdut.sblb5) v(xdut.sbl6) v(xdut.sblb6) v(xdut.sbl7) v(xdut.sblb7)
-.endc
+.include pattern_body.spice
 .end

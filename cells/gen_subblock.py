@@ -19,11 +19,6 @@ REPLICA_PRECHARGE = (0.84, 0.15)
 READ_MUX = (0.84, 0.15)
 WRITE_MUX = (1.68, 0.15)
 
-# estimated wire loads until drawn
-BITLINE_WIRE_FF = 2.0
-WORDLINE_WIRE_FF = 4.0
-DUMMY_WORDLINE_WIRE_FF = 2.0
-
 
 def device(name, drain, gate, source, bulk, kind, size):
     width, length = size
@@ -70,15 +65,6 @@ def netlist():
     for j in range(BITS):
         lines.append(device(f"xwmux_bl{j}", f"bl{j}", "wmux", f"wd{j}", "vss", "nfet", WRITE_MUX))
         lines.append(device(f"xwmux_blb{j}", f"blb{j}", "wmux", f"wdb{j}", "vss", "nfet", WRITE_MUX))
-
-    lines += ["", "* estimated wire loads until drawn"]
-    for j in range(BITS):
-        lines.append(f"cwbl{j} bl{j} vss {BITLINE_WIRE_FF}f")
-        lines.append(f"cwblb{j} blb{j} vss {BITLINE_WIRE_FF}f")
-    lines.append(f"cwrbl rbl vss {BITLINE_WIRE_FF}f")
-    for r in range(ROWS):
-        lines.append(f"cwwl{r} wl{r} vss {WORDLINE_WIRE_FF}f")
-    lines.append(f"cwdwl dwl vss {DUMMY_WORDLINE_WIRE_FF}f")
 
     lines += [".ends rq_subblock", ""]
     return "\n".join(lines)

@@ -33,6 +33,21 @@ The planned bitcell fault did not fail the noise margin
 
 The plan's planted fault, a pull-down sized like the access device (0.42/1.3 um), still gave 182 mV of read noise margin at the worst corner, because the long access device keeps the cell ratio near one. The planted fault is instead the two sizes entered on the wrong lines (pull-down 0.42/1.3, access 0.84/0.15), which gives 0 mV at tt (snm).
 
+Implant checkerboard in the tap rows
+------------------------------------
+
+The first sub-block layout gave 108 nsdm and 72 psdm spacing and overlap errors in the kit's KLayout deck (nsdm.1, nsdm.2, psdm.1, psdm.2). The tap rows swapped the implant of whole regions, so n and p implant areas met only at their corners. Only an island around each tap now takes the opposite implant.
+
+Latch-up spacing of the write mux
+---------------------------------
+
+Magic's full rules reported 18 LU.2 errors on the write-mux NMOS. The mux n-well runs across the whole width of the sub-block, and Magic grows the reach of a tap in steps that do not cross n-well, so the substrate taps above the mux never reached the devices below it. A second substrate-tap row is placed under the write mux and tied to the vss strap on metal 2 at each column edge.
+
+Implant step at the array ends
+------------------------------
+
+Two psdm.2 errors remained at the ends of the mux, where the tap island stood 0.33 um past the mux psdm band and left a narrow step. The band is extended by the island width at both ends, and the layout is clean in both decks (0 errors).
+
 Power above the limit (open)
 ----------------------------
 

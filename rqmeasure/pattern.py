@@ -1,7 +1,8 @@
 """Errors, access time and bitline split of the pattern bench.
 
-Run as a signoff post script: reads pattern.dat from $SIGNOFF_DIR and the
-edge table benches/pattern_sequence.csv, prints the figures.
+Run as a signoff post script with the bench name (pattern by default): reads
+NAME.dat from $SIGNOFF_DIR and the edge table benches/NAME_sequence.csv, and
+prints the figures.
 """
 
 import csv
@@ -33,6 +34,8 @@ class Result:
     split_min_mv: float
     split_max_mv: float
     reads: int
+    sae_shift_hold_ps: float = None
+    sae_shift_wake_ps: float = None
 
 
 def read_sequence(path):
@@ -87,6 +90,7 @@ def analyse(columns, edges, vdd):
     splits = []
     reads = 0
     held = None
+    sae_delay = {}
 
     for index, edge in enumerate(edges):
         if index + 1 < len(edges):
@@ -112,6 +116,7 @@ def analyse(columns, edges, vdd):
         if t_sae is None:
             errors += BITS
             continue
+        sae_delay[index] = t_sae - edge.t_rise
 
         for j in range(BITS):
             bit = (edge.data >> j) & 1
@@ -141,19 +146,46 @@ def analyse(columns, edges, vdd):
         raise MeasurementError("no timed read gave an access time")
     if not splits:
         raise MeasurementError("sense enable never fired, so no split was taken")
-    return Result(errors, max(access) * 1e9, min(splits), max(splits), reads)
+    hold, wake = sae_shifts(edges, sae_delay)
+    return Result(errors, max(access) * 1e9, min(splits), max(splits), reads, hold, wake)
 
 
-def main():
+def sae_shifts(edges, sae_delay):
+    """SAE delay of the read with CEN rising at its hold time, and of the
+    first read after standby, each against a checkerboard read of the same
+    word, in ps. None where the sequence has no such read."""
+    def reference(addr):
+        for index, edge in enumerate(edges):
+            if edge.op == "R" and edge.phase == "read_checkerboard" and edge.addr == addr:
+                if index not in sae_delay:
+                    raise MeasurementError(f"reference read of word {addr} has no sense enable")
+                return sae_delay[index]
+        raise MeasurementError(f"the sequence has no checkerboard read of word {addr}")
+
+    def shift(phase):
+        for index, edge in enumerate(edges):
+            if edge.op == "R" and edge.phase == phase:
+                if index not in sae_delay:
+                    return None
+                return (sae_delay[index] - reference(edge.addr)) * 1e12
+        return None
+
+    return shift("read_cen_hold"), shift("read_inverse")
+
+
+def main(argv=None):
+    """Figures of one bench: NAME.dat in $SIGNOFF_DIR against benches/NAME_sequence.csv."""
+    argv = sys.argv[1:] if argv is None else argv
+    bench = argv[0] if argv else "pattern"
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         print("rqmeasure.pattern: SIGNOFF_VDD is not set to a number", file=sys.stderr)
         return 1
-    sequence = pathlib.Path(__file__).resolve().parent.parent / "benches" / "pattern_sequence.csv"
+    sequence = pathlib.Path(__file__).resolve().parent.parent / "benches" / f"{bench}_sequence.csv"
     try:
-        columns = read_wrdata(folder / "pattern.dat")
+        columns = read_wrdata(folder / f"{bench}.dat")
         result = analyse(columns, read_sequence(sequence), vdd)
     except MeasurementError as error:
         print(f"rqmeasure.pattern: {error}", file=sys.stderr)
@@ -162,6 +194,9 @@ def main():
     print(f"access_ns = {result.access_ns:.4f}")
     print(f"split_min_mv = {result.split_min_mv:.2f}")
     print(f"split_max_mv = {result.split_max_mv:.2f}")
+    for name in ("sae_shift_hold_ps", "sae_shift_wake_ps"):
+        if getattr(result, name) is not None:
+            print(f"{name} = {getattr(result, name):.1f}")
     return 0
 
 

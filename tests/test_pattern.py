@@ -182,5 +182,56 @@ def test_garbled_sequence_fails(tmp_path):
 def test_main_fails_without_waveform(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert main() == 1
-    assert "missing" in capsys.readouterr().err
+    assert main([]) == 1
+    assert "pattern.dat is missing" in capsys.readouterr().err
+
+
+def test_main_reads_the_named_bench(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write(tmp_path / "pattern.dat", "time v(clk)\n0 0\n1e-9 0\n")
+    assert main(["subblock"]) == 1
+    assert "subblock.dat is missing" in capsys.readouterr().err
+
+
+def test_main_fails_for_an_unknown_bench(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write(tmp_path / "nobench.dat", "time v(clk)\n0 0\n1e-9 0\n")
+    assert main(["nobench"]) == 1
+    assert "nobench_sequence.csv is missing" in capsys.readouterr().err
+
+
+def shift_case(hold_delay, wake_delay):
+    reads = [(10e-9, 0x55, 1e-9, 1.0e-9, 120), (18e-9, 0xAA, 1e-9, 1.2e-9, 120),
+             (26e-9, 0x55, 1e-9, hold_delay, 120), (34e-9, 0xAA, 1e-9, wake_delay, 120)]
+    phases = ["read_checkerboard", "read_checkerboard", "read_cen_hold", "read_inverse"]
+    addresses = [31, 0, 31, 0]
+    edges = [Edge(t, "R", addr, data, k > 0, phase)
+             for k, ((t, data, *_rest), phase, addr) in enumerate(zip(reads, phases, addresses))]
+    return analyse(waveform(reads), edges, VDD)
+
+
+def test_sae_shifts_against_the_same_word():
+    result = shift_case(1.1e-9, 1.15e-9)
+    assert result.sae_shift_hold_ps == pytest.approx(100, abs=2)
+    assert result.sae_shift_wake_ps == pytest.approx(-50, abs=2)
+
+
+def test_sae_shifts_keep_their_sign():
+    result = shift_case(0.9e-9, 1.3e-9)
+    assert result.sae_shift_hold_ps == pytest.approx(-100, abs=2)
+    assert result.sae_shift_wake_ps == pytest.approx(100, abs=2)
+
+
+def test_sae_shifts_absent_without_those_phases():
+    reads = [(10e-9, 0x55, 1e-9, 1e-9, 120), (18e-9, 0xAA, 1e-9, 1e-9, 120)]
+    result = analyse(waveform(reads), edges_of(reads), VDD)
+    assert result.sae_shift_hold_ps is None and result.sae_shift_wake_ps is None
+
+
+def test_sae_shift_without_reference_read_fails():
+    reads = [(10e-9, 0x55, 1e-9, 1e-9, 120), (18e-9, 0xAA, 1e-9, 1e-9, 120)]
+    edges = [Edge(10e-9, "R", 3, 0x55, False, "priming"), Edge(18e-9, "R", 3, 0xAA, True, "read_cen_hold")]
+    with pytest.raises(MeasurementError, match="no checkerboard read of word 3"):
+        analyse(waveform(reads), edges, VDD)
