@@ -15,7 +15,7 @@ EDGE_NS = 0.05
 HIGH_NS = 5.0         # least CLK high time, slow-corner read with margin
 LOW_NS = 3.0          # least CLK low time, precharge recovery after a write
 HOLD_NS = 0.3         # input hold after the rising edge
-WAKE_NS = 5.0         # CEN setup after any deselected cycle (t_wake), bias settling at fs
+WAKE_NS = 3.0         # CEN setup after any deselected cycle (t_wake), the same as every input
 STANDBY_NS = 20.0     # clock stopped, CEN high
 
 CHECKERBOARD = [0x55 if w % 2 == 0 else 0xAA for w in range(WORDS)]

@@ -27,7 +27,7 @@ xsub wl0 0 0 0 0 0 0 0 dwl pre_b rmux_b 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd rbl vdd 0 rq_subblock
 
 * timer, three idle replica lines
-xsae rbl vdd vdd vdd t0 t1 t2 vdd rd_acc sae vdd 0 rq_sae_timer
+xsae rbl vdd vdd vdd t0 t1 t2 rd_acc sae vdd 0 rq_sae_timer
 cwsae sae 0 20f
 
 * tails of the six amplifiers not placed here

@@ -1,59 +1,53 @@
-sae timer delay, trim step, bias and wake
+sae timer delay and trim step
 
 vdd vdd 0 {vdd}
 
-* replica line edge and static pins
+* replica line edge, access window and static pins
 vrbl rbl_src 0 pwl(0 {vdd} 6n {vdd} 6.15n 0)
 rrbl rbl_src rbl0 50
 vhi hi_src 0 {vdd}
 rhi hi_src hi 50
 vlo lo_src 0 0
 rlo lo_src lo 50
-vacc acc_src 0 pwl(0 {vdd} 8n {vdd} 8.05n 0)
+vacc acc_src 0 pwl(0 0 2n 0 2.05n {vdd} 8n {vdd} 8.05n 0)
 racc acc_src rd_acc 50
 
-* one timer per code, bias on from the start
+* one timer per code
 vm0 vdd vdd0 0
-x0 rbl0 hi hi hi lo lo lo hi rd_acc sae0 vdd0 0 rq_sae_timer
-x1 rbl0 hi hi hi hi lo lo hi rd_acc sae1 vdd 0 rq_sae_timer
-x2 rbl0 hi hi hi lo hi lo hi rd_acc sae2 vdd 0 rq_sae_timer
-x3 rbl0 hi hi hi hi hi lo hi rd_acc sae3 vdd 0 rq_sae_timer
-x4 rbl0 hi hi hi lo lo hi hi rd_acc sae4 vdd 0 rq_sae_timer
-x5 rbl0 hi hi hi hi lo hi hi rd_acc sae5 vdd 0 rq_sae_timer
-x6 rbl0 hi hi hi lo hi hi hi rd_acc sae6 vdd 0 rq_sae_timer
-x7 rbl0 hi hi hi hi hi hi hi rd_acc sae7 vdd 0 rq_sae_timer
+x0 rbl0 hi hi hi lo lo lo rd_acc sae0 vdd0 0 rq_sae_timer
+x1 rbl0 hi hi hi hi lo lo rd_acc sae1 vdd 0 rq_sae_timer
+x2 rbl0 hi hi hi lo hi lo rd_acc sae2 vdd 0 rq_sae_timer
+x3 rbl0 hi hi hi hi hi lo rd_acc sae3 vdd 0 rq_sae_timer
+x4 rbl0 hi hi hi lo lo hi rd_acc sae4 vdd 0 rq_sae_timer
+x5 rbl0 hi hi hi hi lo hi rd_acc sae5 vdd 0 rq_sae_timer
+x6 rbl0 hi hi hi lo hi hi rd_acc sae6 vdd 0 rq_sae_timer
+x7 rbl0 hi hi hi hi hi hi rd_acc sae7 vdd 0 rq_sae_timer
 
-* sense amplifier tails and mux isolation
-cl0 sae0 0 60f
-cl1 sae1 0 60f
-cl2 sae2 0 60f
-cl3 sae3 0 60f
-cl4 sae4 0 60f
-cl5 sae5 0 60f
-cl6 sae6 0 60f
-cl7 sae7 0 60f
+* eight amplifier tails, their isolation gates and the spine wire
+cl0 sae0 0 100f
+cl1 sae1 0 100f
+cl2 sae2 0 100f
+cl3 sae3 0 100f
+cl4 sae4 0 100f
+cl5 sae5 0 100f
+cl6 sae6 0 100f
+cl7 sae7 0 100f
 
-* wake from standby
-vwake wake_src 0 pwl(0 0 1n 0 1.05n {vdd})
-rwake wake_src wake 50
-xw hi hi hi hi lo lo lo wake lo saew vdd 0 rq_sae_timer
-clw saew 0 60f
-
-* standby, bias off and no access
+* standby, no access
 vmoff vdd vddoff 0
-xoff hi hi hi hi lo lo lo lo lo saeoff vddoff 0 rq_sae_timer
-cloff saeoff 0 60f
+xoff hi hi hi hi lo lo lo lo saeoff vddoff 0 rq_sae_timer
+cloff saeoff 0 100f
 
-* replica-style read stack
+* read cell current, access and pull-down with the bitline at vdd
 vmcell vdd celld 0
 xca celld vdd cellm 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.063 pd=1.42 ps=0.72
 xcp cellm vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=1.14 ps=2.26
 
-.tran 5p 30n 0 20p
+.tran 5p 12n 0 20p
 
 .control
 run
-meas tran vd_end find v(vdd) at=29.9n
+meas tran vd_end find v(vdd) at=11.9n
 let half = vd_end / 2
 
 * delay per code from the replica line crossing
@@ -68,15 +62,9 @@ meas tran delay7 trig v(rbl0) val=$&half fall=1 targ v(sae7) val=$&half rise=1
 meas tran delay_off trig v(rd_acc) val=$&half fall=1 targ v(sae7) val=$&half fall=1
 
 * currents
-meas tran i_bias avg i(vm0) from=4n to=6n
+meas tran i_idle avg i(vm0) from=1n to=2n
 meas tran i_cell avg i(vmcell) from=4n to=6n
-meas tran i_off avg i(vmoff) from=20n to=30n
-
-* settled once the bias gate-source voltage is within 2 % of its final value
-meas tran vb_end find v(xw.vbias) at=29.9n
-let level = vb_end + 0.02 * (vd_end - vb_end)
-meas tran t_enable when v(wake)=$&half rise=1
-meas tran t_settled when v(xw.vbias)=$&level fall=1
+meas tran i_off avg i(vmoff) from=9n to=12n
 
 let t_sae_code0_ps = delay0 * 1e12
 let t_sae_code1_ps = delay1 * 1e12
@@ -88,10 +76,9 @@ let t_sae_code6_ps = delay6 * 1e12
 let t_sae_code7_ps = delay7 * 1e12
 let step_ps = (delay7 - delay0) / 7 * 1e12
 let t_sae_off_ps = delay_off * 1e12
-let i_bias_ua = i_bias * 1e6
+let i_idle_ua = i_idle * 1e6
 let i_cell_ua = i_cell * 1e6
 let i_off_na = i_off * 1e9
-let t_wake_ps = (t_settled - t_enable) * 1e12
 
 echo "t_sae_code0_ps = $&t_sae_code0_ps"
 echo "t_sae_code1_ps = $&t_sae_code1_ps"
@@ -103,9 +90,8 @@ echo "t_sae_code6_ps = $&t_sae_code6_ps"
 echo "t_sae_code7_ps = $&t_sae_code7_ps"
 echo "step_ps = $&step_ps"
 echo "t_sae_off_ps = $&t_sae_off_ps"
-echo "i_bias_ua = $&i_bias_ua"
+echo "i_idle_ua = $&i_idle_ua"
 echo "i_cell_ua = $&i_cell_ua"
-echo "t_wake_ps = $&t_wake_ps"
 echo "i_off_na = $&i_off_na"
 .endc
 .end

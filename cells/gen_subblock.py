@@ -7,8 +7,9 @@ from pathlib import Path
 ROWS = 8
 BITS = 8
 
-# replica cells on dwl, set for a trip near 90 ps at tt; the rest of the column is held off
-REPLICA_ON = 4
+# every replica cell on dwl, so the dummy wordline carries the sixteen access gates of a
+# wordline and the replica line trips well ahead of a data bitline
+REPLICA_ON = 8
 
 # precharge restores a fully written bitline well inside 1 ns at ss, 1.62 V, -40 C
 PRECHARGE = (0.84, 0.15)

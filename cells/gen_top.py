@@ -36,10 +36,6 @@ CLASSES = ["registers", "clock", "predecoder", "select", "wordline", "subblocks"
 # of the same size load it like a block line
 DUMMY_LOAD_WIDTH = round(0.84 * (ROWS - 1), 2)
 
-# the dummy wordline carries the eight access gates of four replica cells, a
-# wordline sixteen; this gate evens their rise times
-DUMMY_WORDLINE_LOAD = "w=1.68 l=1.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94"
-
 # idle mux legs of the sub-blocks left out of a slice
 READ_MUX = "w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
 WRITE_MUX = "w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52"
@@ -83,7 +79,7 @@ def body(block_select, supply, blocks):
 
     add("")
     add("* control")
-    add("xclock clk cen en rd wr sae rd_acc spre_b pre_off wl_en rmux_en wr_en bias_en "
+    add("xclock clk en rd wr sae rd_acc spre_b pre_off wl_en rmux_en wr_en "
         f"{rails('clock')} rq_clock_generator")
     add("xrow ra0 ra0b ra1 ra1b ra2 ra2b " + " ".join(f"row{r}" for r in range(ROWS))
         + f" {rails('predecoder')} rq_predecoder")
@@ -100,7 +96,6 @@ def body(block_select, supply, blocks):
         add(f"xdwl{i} {supply('wordline')} dblk{i} dwl{i} {rails('wordline')} rq_wordline_driver")
         add(f"xdload{i} vss dblk{i} dload{i} {rails('wordline')} rq_nand2 "
             f"wn={DUMMY_LOAD_WIDTH} wp={DUMMY_LOAD_WIDTH}")
-        add(f"xdwload{i} vss dwl{i} vss vss sky130_fd_pr__nfet_01v8 {DUMMY_WORDLINE_LOAD}")
 
     add("")
     add("* sub-blocks")
@@ -131,7 +126,7 @@ def body(block_select, supply, blocks):
 
     add("")
     add("* sense enable")
-    add(f"xsae rbl0 rbl1 rbl2 rbl3 trim0 trim1 trim2 bias_en rd_acc sae {rails('timer')} rq_sae_timer")
+    add(f"xsae rbl0 rbl1 rbl2 rbl3 trim0 trim1 trim2 rd_acc sae {rails('timer')} rq_sae_timer")
 
     add("")
     add("* data path per bit")

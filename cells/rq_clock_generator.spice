@@ -1,4 +1,4 @@
-.subckt rq_clock_generator clk cen en rd wr sae rd_acc spre_b pre_off wl_en rmux_en wr_en bias_en vdd vss
+.subckt rq_clock_generator clk en rd wr sae rd_acc spre_b pre_off wl_en rmux_en wr_en vdd vss
 
 * clock delay, long channel so that it outlasts the registers' clock-to-q at every corner
 xc0 clk c0 vdd vss rq_inv wn=0.42 wp=0.84 l=0.25
@@ -34,12 +34,15 @@ xd5 wl_hold sae wl_go vdd vss rq_nor2
 xd6 wl_go wl_en_b vdd vss rq_inv
 xd7 wl_en_b wl_en vdd vss rq_inv wn=0.84 wp=1.68
 
-* precharge stays off until the wordline enable has fallen
-xp0 acc_b wl_en_b pre_off vdd vss rq_nand2
+* precharge stays off through a write, and on a read only until sae; it returns two
+* stages after the wordline enable has fallen, so that the wordline is down first
+xp0 sae sae_n vdd vss rq_inv
+xp1 acc sae_n keep_b vdd vss rq_nand2
+xp2 wl_en_b wl_down_b vdd vss rq_inv
+xp3 wl_down_b wl_down vdd vss rq_inv
+xp4 keep_b wl_down pre_off vdd vss rq_nand2
 
 * read mux isolated at sae
 xm0 rd_acc_b sae rmux_en vdd vss rq_nor2
 
-* timer bias on while cen is low or an access runs
-xb0 cen acc_b bias_en vdd vss rq_nand2
 .ends rq_clock_generator

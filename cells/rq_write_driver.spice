@@ -1,10 +1,18 @@
 .subckt rq_write_driver d wr_en wd wdb vdd vss
 
-* both lines stay high outside a write, so an idle write mux has no drain-source voltage to leak across
-xinv d db vdd vss rq_inv wn=0.84 wp=1.68
+xinv d db vdd vss rq_inv wn=0.42 wp=0.42
 
-* 30 fF of wire and four mux drains a side; the series pull-down must beat the cell pull-up at fs,
-* while the pull-up only restores the line after a write
-xwd wr_en db wd vdd vss rq_nand2 wn=3.36 wp=1.26
-xwdb wr_en d wdb vdd vss rq_nand2 wn=3.36 wp=1.26
+* select the line to pull low
+xsel wr_en db sel_wd vdd vss rq_nand2 wn=0.42 wp=0.42
+xselb wr_en d sel_wdb vdd vss rq_nand2 wn=0.42 wp=0.42
+xon sel_wd on_wd vdd vss rq_inv wn=0.42 wp=0.42
+xonb sel_wdb on_wdb vdd vss rq_inv wn=0.42 wp=0.42
+
+* line drivers, 30 fF of wire and four mux drains a side
+* the pull-up is an nmos, so an idle line rests near vdd - vt: each write swings the
+* line by that much less, and the idle write mux still sees no more than vt across it
+xpu vdd sel_wd wd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd wd on_wd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xpub vdd sel_wdb wdb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdb wdb on_wdb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends rq_write_driver
