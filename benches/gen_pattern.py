@@ -177,6 +177,33 @@ def build_readpath():
     return seq
 
 
+def build_holdwake():
+    """Reads whose sense-enable delay is compared with an ordinary read of the
+    same word: one with CEN rising at its hold time, and the first after a
+    standby with the clock stopped.  Words 0 and 1 hold 0x55 and 0xAA; each is
+    read after a read of the other for the ordinary delay."""
+    seq = Sequence()
+    seq.wake(LOW_NS + 10.0)
+    seq.cycle("W", 0, 0x55, phase="setup")
+    seq.cycle("W", 1, 0xAA, phase="setup")
+    seq.cycle("R", 0, 0x55, phase="setup")
+    seq.cycle("R", 1, 0xAA, phase="setup")
+    seq.ordinary_word0_ns = seq.time
+    seq.cycle("R", 0, 0x55, phase="ordinary")
+    seq.ordinary_word1_ns = seq.time
+    seq.cycle("R", 1, 0xAA, phase="ordinary")
+    seq.cycle("N", phase="deselected")
+    seq.hold_read_ns = seq.time
+    seq.cycle("R", 1, 0xAA, phase="cen_hold", cen_after=1)
+    seq.cycle("N", phase="deselected")
+    seq.standby(STANDBY_NS)
+    seq.wake_read_ns = seq.time
+    seq.cycle("R", 0, 0x55, phase="after_standby")
+    seq.cycle("R", 1, 0xAA, phase="ordinary")
+    seq.stop_ns = seq.time
+    return seq
+
+
 def build_power():
     """50 MHz, a write then a read of the word just written, each read
     giving the inverse of the one before; two warm-up pairs, then eight."""
@@ -286,6 +313,8 @@ def main():
     write_sequence(subblock, folder / "subblock_sequence.csv")
     write_stimulus(build_skew(), folder / "skew_stimulus.spice", ["measure_from"])
     write_stimulus(build_readpath(), folder / "readpath_stimulus.spice", ["read_first", "read_second"])
+    write_stimulus(build_holdwake(), folder / "holdwake_stimulus.spice",
+                   ["ordinary_word0", "ordinary_word1", "hold_read", "wake_read"])
     write_stimulus(build_power(), folder / "power_stimulus.spice", ["measure_from"])
     write_stimulus(build_checkerboard_hold(60.0), folder / "hold_stimulus.spice", ["hold_from"])
     write_stimulus(build_energy(), folder / "energy_stimulus.spice", ["measure_from"])

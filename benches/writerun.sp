@@ -107,8 +107,8 @@ cwdb7 wdb7 0 30f
 
 .options klu
 .save v(vdd) v(wl0) v(wd0) v(xsub.bl0) v(xsub.blb0)
-+ v(xsub.xcell_0_0.q) v(xsub.xcell_0_1.q) v(xsub.xcell_0_2.q) v(xsub.xcell_0_3.q)
-+ v(xsub.xcell_0_4.q) v(xsub.xcell_0_5.q) v(xsub.xcell_0_6.q) v(xsub.xcell_0_7.q)
++ v(xsub.xcell_0_0_q) v(xsub.xcell_0_1_q) v(xsub.xcell_0_2_q) v(xsub.xcell_0_3_q)
++ v(xsub.xcell_0_4_q) v(xsub.xcell_0_5_q) v(xsub.xcell_0_6_q) v(xsub.xcell_0_7_q)
 + i(vwr) i(vin_wr_en) i(vin_d0)
 .tran 20p 85n 0 100p
 
@@ -126,43 +126,43 @@ while k < 4
   let t_write = 5n + 20n * k
   let t_look = t_write + 8n
   let word = 85 + 85 * (k % 2)
-  meas tran q_now find v(xsub.xcell_0_0.q) at=$&t_look
+  meas tran q_now find v(xsub.xcell_0_0_q) at=$&t_look
   if (q_now > half) ne (floor(word / 1) % 2)
     let errors = errors + 1
   end
-  meas tran q_now find v(xsub.xcell_0_1.q) at=$&t_look
+  meas tran q_now find v(xsub.xcell_0_1_q) at=$&t_look
   if (q_now > half) ne (floor(word / 2) % 2)
     let errors = errors + 1
   end
-  meas tran q_now find v(xsub.xcell_0_2.q) at=$&t_look
+  meas tran q_now find v(xsub.xcell_0_2_q) at=$&t_look
   if (q_now > half) ne (floor(word / 4) % 2)
     let errors = errors + 1
   end
-  meas tran q_now find v(xsub.xcell_0_3.q) at=$&t_look
+  meas tran q_now find v(xsub.xcell_0_3_q) at=$&t_look
   if (q_now > half) ne (floor(word / 8) % 2)
     let errors = errors + 1
   end
-  meas tran q_now find v(xsub.xcell_0_4.q) at=$&t_look
+  meas tran q_now find v(xsub.xcell_0_4_q) at=$&t_look
   if (q_now > half) ne (floor(word / 16) % 2)
     let errors = errors + 1
   end
-  meas tran q_now find v(xsub.xcell_0_5.q) at=$&t_look
+  meas tran q_now find v(xsub.xcell_0_5_q) at=$&t_look
   if (q_now > half) ne (floor(word / 32) % 2)
     let errors = errors + 1
   end
-  meas tran q_now find v(xsub.xcell_0_6.q) at=$&t_look
+  meas tran q_now find v(xsub.xcell_0_6_q) at=$&t_look
   if (q_now > half) ne (floor(word / 64) % 2)
     let errors = errors + 1
   end
-  meas tran q_now find v(xsub.xcell_0_7.q) at=$&t_look
+  meas tran q_now find v(xsub.xcell_0_7_q) at=$&t_look
   if (q_now > half) ne (floor(word / 128) % 2)
     let errors = errors + 1
   end
   meas tran t_wl when v(wl0)=$&half rise=1 td=$&t_write
   if k % 2 = 0
-    meas tran t_flip when v(xsub.xcell_0_0.q)=$&half rise=1 td=$&t_write
+    meas tran t_flip when v(xsub.xcell_0_0_q)=$&half rise=1 td=$&t_write
   else
-    meas tran t_flip when v(xsub.xcell_0_0.q)=$&half fall=1 td=$&t_write
+    meas tran t_flip when v(xsub.xcell_0_0_q)=$&half fall=1 td=$&t_write
   end
   let flip = t_flip - t_wl
   if k > 0 and flip > flip_max

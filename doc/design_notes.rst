@@ -48,10 +48,70 @@ Implant step at the array ends
 
 Two psdm.2 errors remained at the ends of the mux, where the tap island stood 0.33 um past the mux psdm band and left a narrow step. The band is extended by the island width at both ends, and the layout is clean in both decks (0 errors).
 
-Power above the limit (open)
+Sense-enable delay that did not follow the cell
+-----------------------------------------------
+
+At ss and 1.62 V the first timer gave a trim step of 113 to 119 ps at -40, 27 and 125 C while the cell current fell by 42 %, so the split at code 0 fell from 110.5 to 69.7 mV (readrun, first design). Its charging current came from a 20:1 mirror of a 4 uA bias, and a mirror fed that weakly cannot settle within the ramp once its drain node is switched. A mirror flowing continuously would have cost more than the timer's whole power budget. The ramp is now discharged by three copies of a read cell (0.42/1.3 access over a 0.84/0.15 pull-down) whose access gates are switched like a wordline, so the ramp current is a cell current at every process, supply and temperature, and nothing is biased between accesses. At code 0 the split now stays within 0.78 to 1.20 of its 1.8 V, 27 C value at every process (make tracking: readrun swept over 1.62 to 1.98 V and -40 to 125 C, extracted sub-block); the worst, 22.3 % low at fs, 1.62 V, 125 C, is just outside the 20 % aim.
+
+Trim capacitor wired with drain and gate swapped
+------------------------------------------------
+
+The first PMOS trim capacitors had drain and gate exchanged, so the ramp sat at 0.89 V and sense enable never fired (readrun at tt, failed measures). The port order was corrected.
+
+Floating trim plates
+--------------------
+
+With the trim units switched on their ground side, the floating plate of an off unit was pulled below ground by the falling ramp, forward-biased its switch and added every unit to the ramp (code 0 took 1174 to 1413 ps and gave 257 to 317 mV). The switches moved to the ramp side, which gave 796 ps and 162 mV at code 0.
+
+PMOS-only trim switches
+-----------------------
+
+PMOS switches cut off once the ramp fell below a PMOS threshold, so the steps were uneven (49 to 74 ps, timerrun at tt). Transmission gates made them even (89 to 102 ps), and the unit was resized to 1.62/0.5 um for about 20 mV a step.
+
+Hold latch that would not clear
+-------------------------------
+
+With the replica line still low after the access window closed, the cell copies held the ramp down against its precharge and sense enable stayed high (timerrun, delay_off failed). The copies' pull-downs are now gated by the access window and the latch, so they conduct only until sense enable fires.
+
+Slow reset of the ramp
+----------------------
+
+A 0.42 um ramp precharge made sense enable fall 1347 ps after the window closed at tt and 2407 ps at ss. The precharge device is 1.26 um wide (744 and 1230 ps), which costs under 3 mV of split at code 0.
+
+Sense enable firing twice with the clock held high
+--------------------------------------------------
+
+With CLK held high for 1 us at ff the first timer fired sense enable 12 times in place of twice (clkhigh with the first-design timer and clock generator). The selected block stayed without precharge for the whole access, its replica line recharged through the off precharge device and the detector tripped again. Sense enable is now held by a latch inside the timer that only the closing access window clears, and the clock generator returns the selected block's precharge two stages after the wordline enable falls on a read. clkhigh now gives 0 errors and one sense enable a read at every corner.
+
+Register keepers without a clock
+--------------------------------
+
+A register with unclocked keepers, tried to save clock charge, could not flip its slave against the keeper (Q stuck, 638 fC a cycle). Wider keepers passed at tt but left the master node at 0.56 V at ss (3 errors, dffrun). The register keeps clocked feedback in both latches and drives it from a single local inverter and the pin clock, for 4.4 fC a cycle against 13.1 fC before.
+
+Sense-amplifier precharge fighting the held sense enable
+--------------------------------------------------------
+
+Once sense enable was held by the timer's latch, it stayed high about 1.5 ns after the sense-line precharge returned, and the latch and tail precharge devices fought the set latch (1.6 mA peak, sense amplifiers 40.4 uA in the power breakdown). Those three devices were removed and the latch now precharges through its isolation devices, which brought the sense amplifiers to 15.9 uA.
+
+Wordline driver made smaller
 ----------------------------
 
-The power bench at tt reads above the 200 uW limit. The attempts so far, each a run of the power bench at tt on the schematic:
+A 0.84/1.68 wordline inverter saved 0.4 uA, but the read wordline then rose later than the dummy wordline and the smallest split of the sub-block bench at tt fell from 153 to 142 mV. The driver was kept at 1.26/2.52.
+
+Dummy wordline ahead of the read wordline
+-----------------------------------------
+
+The dummy block line drove one wordline-driver input against eight on a block line, so the dummy wordline rose 82.6 ps before the read wordline at ff and 111.6 ps at tt (skew bench, first design). Seven driver inputs' worth of gate now load each dummy block line, and every replica cell of the column is placed on the dummy wordline, which gives it the sixteen access gates of a wordline. The dummy wordline now trails the read wordline by 17 to 25 ps over the corners (skew, extracted sub-block).
+
+Sense-enable shift of the CEN-hold read read from too coarse a step
+-------------------------------------------------------------------
+
+The whole-macro runs at 1.8 V, 27 C (make codes CODE=0, build/codes/code0, extracted sub-block) gave the CEN-hold read a sense enable 45.5 ps earlier than a checkerboard read of the same word at tt and 45.9 ps earlier at ss, against a quarter step of about 20 ps, and ordinary reads spread over 68 ps at tt and 126 ps at ss. The pattern bench takes steps of up to 250 ps, and its saved points lie 100 to 150 ps apart across the sense-enable edge, so the 50 % point is interpolated over a span larger than the shift. The holdwake bench repeats both reads on one sub-block with the real control path and a 10 ps largest step: the CEN-hold read is 2.0 ps and the first read after standby 3.6 ps from an ordinary read at tt (step 82.8 ps, build/work/lead/hw1), and 5.3 and 8.7 ps at ss, 1.62 V, 125 C (step 123.8 ps, build/work/lead/hw2). The circuit was not changed. holdwake carries the rows at the slowest crossing, and the pattern bench's two shift figures are only a coarse check.
+
+Power above the limit
+---------------------
+
+The power bench at tt read above the 200 uW limit in the first design. The attempts, each a run of the power bench (or its per-block breakdown) at tt:
 
 .. list-table::
    :header-rows: 1
@@ -61,15 +121,16 @@ The power bench at tt reads above the 200 uW limit. The attempts so far, each a 
      - power
    * - 1
      - sense lines as the latch nodes
-     - 303 uW
+     - 303 uW, schematic
    * - 2
      - isolated latch, logic PMOS at least 0.18 um long
-     - 257 uW
+     - 257 uW, schematic
    * - 3
      - write-driver pull-ups narrowed to 1.26 um
-     - 251 uW
+     - 251 uW, schematic
    * - 4, not adopted
      - on top of 3, latch NMOS 2.5/0.6, latch PMOS 1.2/0.5 and tail 2.5 um
-     - 240 uW
-
-A run with each block class on its own supply (attempt 2, 50 MHz, alternating write and read with every bit changing) gave these average currents: sense amplifiers 25.7 uA, write drivers 21.7 uA, clock generator 21.4 uA, timer 19.7 uA (of which 9.3 uA is the bias), registers 18.5 uA, block select 13.2 uA, output latches 8.9 uA (7.2 uA of it is the 20 fF loads), sub-blocks 8.0 uA, wordline drivers 5.8 uA, predecoder 0.4 uA. Attempt 4 gave 4.93 mV of offset sigma over the 30 samples at tt (offset bench), but its pattern runs at the slow corners were not made, so it is not in the design. No single block carries the excess, so the 20 % still to be saved has to come from several of them: shared clock phases in the registers, a smaller latch, and a lower bias current with a wider mirror.
+     - 240 uW, schematic
+   * - 5
+     - timer without bias, one local clock phase in the registers, half-size sense latch, single-device write pull-down, block select with one decode stage, lighter output driver
+     - 178.5 uW, schematic (powerblocks); 190.3 uW with the extracted sub-block

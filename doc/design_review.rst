@@ -20,13 +20,13 @@ The architecture was reviewed against the specification and its locked limits by
    * - DR2
      - Power at tt. A bias stack copying a full read cell draws about 90 uA, so the total passes 200 uW.
      - serious
-     - The timer bias is a scaled cell copy (several access devices in series with one pull-down) drawing at most 10 uA at tt.
-     - power, timerrun (i_bias_ua)
+     - The timer bias is a scaled cell copy (several access devices in series with one pull-down) drawing at most 10 uA at tt. Since the review of the first landed design the timer holds no bias at all: its ramp is discharged by read-cell copies during the access only (R3-1).
+     - power, powerblocks (timer_ua), timerrun (i_idle_ua)
    * - DR3
      - A read with CEN rising at its hold time. A bias that follows the CEN pin starves the delay stage before SAE, and the read returns the old word. CEN falling at an ordinary setup time after a deselected cycle reads with the bias unsettled.
      - serious
-     - The bias is on while the CEN pin is low or an access runs (rq_clock_generator, bias_en). CEN must fall t_wake before the edge after a deselected cycle. The starved stage is clamped while its bias is off.
-     - pattern (read_cen_hold and read_inverse phases)
+     - The bias is on while the CEN pin is low or an access runs (rq_clock_generator, bias_en). CEN must fall t_wake before the edge after a deselected cycle. The starved stage is clamped while its bias is off. Since the review of the first landed design the timer holds no bias, so neither case can starve it (R3-4, R3-6).
+     - pattern (read_cen_hold and read_inverse phases); holdwake, rows cen_hold_sae_shift and wake_sae_shift
    * - DR4
      - First read after wake or power-up. Inverse word 0 equals checkerboard word 31, so Q does not move and the access time becomes the read window, while a read with no SAE still scores no error.
      - serious
@@ -72,3 +72,58 @@ The architecture was reviewed against the specification and its locked limits by
      - serious
      - A least CLK low time is given and the pattern bench runs at it. In each sub-block a write is followed in the next cycle by a checked read of the opposite data from another row.
      - pattern (write_before_opposite_read and opposite_read phases)
+
+Review of the first landed design
+---------------------------------
+
+The first landed design was reviewed by reading its netlists and benches, by block runs at the crossings of the specification's ranges, by pattern runs at ss 1.62 V 125 C, ff 1.62 V 125 C and fs 1.62 V -40 C, and by decks that put the real clock generator, block select and drivers around one sub-block. Each serious finding was reproduced with the run named in the last column before the circuit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-1
+     - The sense-enable delay does not follow the cell current over temperature. At ss, 1.62 V the trim step stays near 117 ps from -40 to 125 C while the cell current falls by 42 %, so the split at code 0 falls from 110.5 to 69.7 mV (readrun on the first design, reproduced). The whole macro at ss, 1.62 V, 125 C reads below 80 mV.
+     - serious
+     - The ramp of the delay stage is discharged by three read-cell copies switched like a wordline, with no mirror and no bias, so its current is a cell current at every process, supply and temperature.
+     - readrun swept over 1.62 to 1.98 V and -40 to 125 C at each process (make tracking, table in the README); rows split_low_slow_hot and errors_slow_hot (pattern at ss, 1.62 V, 125 C)
+   * - R3-2
+     - The trim codes were chosen from block runs at each corner's own supply and temperature, so ss took code 1 from -40 C where the rule at 1.8 V and 27 C gives another code.
+     - serious
+     - Every process's code is picked by the production rule at 1.8 V and 27 C from pattern runs of the whole circuit (pattern_code), and the code is held at every corner.
+     - the record of those runs in the README; trim/codes.spice names it
+   * - R3-3
+     - With CLK held high the selected block stays without precharge, the replica line recharges and sense enable fires again; a second read of unprecharged lines follows. Reproduced with clkhigh on the first-design timer and clock generator at ff: 12 sense-enable pulses in place of 2.
+     - serious
+     - Sense enable is held by a latch in the timer that only the closing access window clears, and the selected block's precharge returns once its wordline has fallen on a read. No most CLK high time.
+     - clkhigh at every corner, rows clock_high_errors and clock_high_sae_pulses
+   * - R3-4
+     - CEN rising at its 0.3 ns hold switched the timer bias off before the access had started, so sense enable came late or not at all. Reproduced with timerrun on the first-design timer at ss: with the bias enable falling 0.3 ns into the access, sense enable never fired.
+     - moderate
+     - The timer holds no bias, so the pin CEN after its hold time cannot reach it. The holdwake bench (one sub-block with the real control path, 10 ps largest step) compares the sense-enable delay of the CEN-hold read with an ordinary read of the same word: 5.3 ps against a step of 123.8 ps at ss, 1.62 V, 125 C (0.04 step, build/work/lead/hw2, extracted sub-block), and 2.0 ps against 82.8 ps at tt (hw1).
+     - holdwake; row cen_hold_sae_shift (at most a quarter step at ss, 1.62 V, 125 C)
+   * - R3-5
+     - The dummy wordline led the read wordline by 82.6 ps at ff and 111.6 ps at tt (skew bench on the first-design block select), and readrun drove both from one ideal edge.
+     - moderate
+     - Each dummy block line carries seven wordline-driver inputs' worth of gate, and all eight replica cells sit on the dummy wordline, which then carries the sixteen access gates of a wordline. The read path is also simulated through the real registers, clock generator, block select and drivers (readpath, subblock).
+     - skew and readpath at every corner; subblock
+   * - R3-6
+     - t_wake was judged by the bias voltage and was 5.7 ns at ss, 1.62 V, 125 C against the 5.0 ns stated. Reproduced with timerrun on the first-design timer at ss: 266 ps late with 3 ns of lead, against a quarter step of 29 ps.
+     - moderate
+     - No bias is left to wake. t_wake is 3.0 ns, the setup time of every other input. The first read after 20 ns of standby fires sense enable 8.7 ps after an ordinary read of the same word against a step of 123.8 ps at ss, 1.62 V, 125 C (0.07 step, holdwake, build/work/lead/hw2), and 3.6 ps against 82.8 ps at tt (hw1).
+     - holdwake; row wake_sae_shift (at most a quarter step at ss, 1.62 V, 125 C)
+   * - R3-7
+     - Power at tt of 250.6 uW against 200 uW, spread over ten blocks.
+     - serious
+     - Per-block cuts in the registers, sense amplifiers, write drivers, block select, output latches and timer, checked by a breakdown with each block class on its own supply.
+     - power; powerblocks (make powerblocks, table in the README)
+   * - R3-8
+     - About 1.2 ns of the 1.9 ns from CLK to SAE at tt passes before the wordline rises. No row fails.
+     - minor
+     - Recorded for later speed work.
+     - access time in the README

@@ -49,3 +49,37 @@ def test_comment_lines_are_skipped(tmp_path):
     path.write_text("# note\nt_rise_ns,op,addr,data,timed,phase\n10,R,3,170,0,x\n")
     edge = read_sequence(path)[0]
     assert (edge.addr, edge.data, edge.t_rise) == (3, 170, 10e-9)
+
+
+def holdwake():
+    import importlib.util
+    path = SEQUENCE.parent / "gen_pattern.py"
+    spec = importlib.util.spec_from_file_location("gen_pattern", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module, module.build_holdwake()
+
+
+def test_holdwake_marks_the_reads_it_compares():
+    module, seq = holdwake()
+    at = {round(e["t_rise_ns"], 3): e for e in seq.edges}
+    for mark, word in (("ordinary_word0", 0), ("ordinary_word1", 1), ("hold_read", 1), ("wake_read", 0)):
+        edge = at[round(getattr(seq, mark + "_ns"), 3)]
+        assert edge["op"] == "R" and edge["addr"] == word
+    index = {id(e): k for k, e in enumerate(seq.edges)}
+    for mark in ("ordinary_word0", "ordinary_word1"):
+        k = index[id(at[round(getattr(seq, mark + "_ns"), 3)])]
+        before = seq.edges[k - 1]
+        assert before["op"] == "R" and before["addr"] != seq.edges[k]["addr"]
+
+
+def test_holdwake_cen_edges():
+    module, seq = holdwake()
+    cen = seq.signals["cen"]
+    rises = [t for (t, level), (_, last) in zip(cen[1:], cen) if level == 1 and last == 0]
+    falls = [t for (t, level), (_, last) in zip(cen[1:], cen) if level == 0 and last == 1]
+    assert seq.hold_read_ns + module.HOLD_NS in rises
+    assert seq.wake_read_ns - module.WAKE_NS in falls
+    clock = seq.signals["clk"]
+    last_fall = max(t for t, level in clock if level == 0 and t < seq.wake_read_ns)
+    assert seq.wake_read_ns - last_fall >= module.STANDBY_NS
