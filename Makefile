@@ -6,8 +6,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff sf fs
 JOBS ?= 6
-# macro runs hold about 2.8 GB each and slice runs 1.5 GB: six at once fit in 24 GB
+# macro runs hold about 2.8 GB each: six at once fit in 24 GB. The other configurations hold
+# no macro run (the drawn sub-block with its periphery, about 1.5 GB) and run beside the macro's.
 SIGNOFF_JOBS ?= 6
+SIGNOFF_SIDE_JOBS ?= 1
 comma := ,
 space := $(empty) $(empty)
 
@@ -15,7 +17,7 @@ GENERATED := cells/rq_subblock.spice cells/raven_quad.spice benches/raven_quad_a
 	benches/raven_quad_split.spice benches/rq_slice.spice benches/subblock_stimulus.spice \
 	benches/subblock_sequence.csv benches/skew_stimulus.spice benches/readpath_stimulus.spice benches/holdwake_stimulus.spice \
 	benches/pattern_stimulus.spice benches/pattern_sequence.csv benches/power_stimulus.spice \
-	benches/hold_stimulus.spice benches/energy_stimulus.spice benches/retention_checks.spice
+	benches/hold_stimulus.spice benches/hold_ic.spice benches/energy_stimulus.spice benches/retention_checks.spice
 
 .PHONY: all venv netlists check-generated pattern unit signoff test powerblocks blockruns tracking codes mismatch crossings clean
 
@@ -52,10 +54,19 @@ unit: $(PYTHON)
 signoff: netlists layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@echo "open items (signoff/pending):"; cat signoff/pending
+	@mkdir -p build/logs; rm -f build/logs/*.rc
 	@for config in $(CONFIGS); do \
-	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit $$?; \
-	done
+	  name=$$(basename $$config .toml); \
+	  if [ "$$name" = raven_quad ]; then jobs=$(SIGNOFF_JOBS); else jobs=$(SIGNOFF_SIDE_JOBS); fi; \
+	  ( $(SIGNOFF) run -j $$jobs $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== $(SIGNOFF) run $$config"; cat build/logs/$$name.log; \
+	  rc=$$(cat build/logs/$$name.rc 2>/dev/null || echo 1); [ "$$rc" = 0 ] || status=$$rc; \
+	done; \
+	exit $$status
 
 test: unit check-generated signoff
 

@@ -1,6 +1,7 @@
 raven-quad standby leakage, checkerboard held, clock stopped
 .include dut.spice
 .include hold_stimulus.spice
+.include hold_ic.spice
 
 vdd vdd_macro 0 {vdd}
 

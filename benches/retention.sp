@@ -1,6 +1,7 @@
 raven-quad data retention with the supply at 1.2 v
 .include dut.spice
 .include hold_stimulus.spice
+.include hold_ic.spice
 
 * supply drops to the retention level while the clock is stopped, then returns
 vdd vdd_macro 0 pwl(0 {vdd} {hold_from + 5n} {vdd} {hold_from + 10n} 1.2 {hold_from + 40n} 1.2 {hold_from + 45n} {vdd})

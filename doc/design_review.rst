@@ -91,12 +91,12 @@ The first landed design was reviewed by reading its netlists and benches, by blo
      - The sense-enable delay does not follow the cell current over temperature. At ss, 1.62 V the trim step stays near 117 ps from -40 to 125 C while the cell current falls by 42 %, so the split at code 0 falls from 110.5 to 69.7 mV (readrun on the first design, reproduced). The whole macro at ss, 1.62 V, 125 C reads below 80 mV.
      - serious
      - The ramp of the delay stage is discharged by three read-cell copies switched like a wordline, with no mirror and no bias, so its current is a cell current at every process, supply and temperature.
-     - readrun swept over 1.62 to 1.98 V and -40 to 125 C at each process (make tracking, table in the README); rows split_low_slow_hot and errors_slow_hot (pattern at ss, 1.62 V, 125 C)
+     - readrun swept over 1.62 to 1.98 V and -40 to 125 C at each process (make tracking, table in the README): within 0.78 to 1.20 of the 1.8 V, 27 C split, worst 22.3 % at fs, 1.62 V, 125 C, listed in signoff/pending; rows split_low_slow_hot and errors_slow_hot (pattern at ss, 1.62 V, 125 C: 94.1 mV, 0 errors, make crossings)
    * - R3-2
      - The trim codes were chosen from block runs at each corner's own supply and temperature, so ss took code 1 from -40 C where the rule at 1.8 V and 27 C gives another code.
      - serious
      - Every process's code is picked by the production rule at 1.8 V and 27 C from pattern runs of the whole circuit (pattern_code), and the code is held at every corner.
-     - the record of those runs in the README; trim/codes.spice names it
+     - make codes CODE=0 (build/codes/code0): code 0 passes at every process, so every process takes code 1; the record is in the README and trim/codes.spice names it
    * - R3-3
      - With CLK held high the selected block stays without precharge, the replica line recharges and sense enable fires again; a second read of unprecharged lines follows. Reproduced with clkhigh on the first-design timer and clock generator at ff: 12 sense-enable pulses in place of 2.
      - serious
@@ -111,7 +111,7 @@ The first landed design was reviewed by reading its netlists and benches, by blo
      - The dummy wordline led the read wordline by 82.6 ps at ff and 111.6 ps at tt (skew bench on the first-design block select), and readrun drove both from one ideal edge.
      - moderate
      - Each dummy block line carries seven wordline-driver inputs' worth of gate, and all eight replica cells sit on the dummy wordline, which then carries the sixteen access gates of a wordline. The read path is also simulated through the real registers, clock generator, block select and drivers (readpath, subblock).
-     - skew and readpath at every corner; subblock
+     - skew and readpath at every corner; subblock; readspread under mismatch (make mismatch). The pattern bench's smallest split still lies 11 to 18 mV below readpath's at the crossings (make crossings), listed in signoff/pending as split_agreement.
    * - R3-6
      - t_wake was judged by the bias voltage and was 5.7 ns at ss, 1.62 V, 125 C against the 5.0 ns stated. Reproduced with timerrun on the first-design timer at ss: 266 ps late with 3 ns of lead, against a quarter step of 29 ps.
      - moderate
@@ -121,7 +121,7 @@ The first landed design was reviewed by reading its netlists and benches, by blo
      - Power at tt of 250.6 uW against 200 uW, spread over ten blocks.
      - serious
      - Per-block cuts in the registers, sense amplifiers, write drivers, block select, output latches and timer, checked by a breakdown with each block class on its own supply.
-     - power; powerblocks (make powerblocks, table in the README)
+     - power (189.3 uW at tt with the extracted sub-block, powerblocks build/work/lead/pb5); make powerblocks, table in the README. The 180 uW design target is still missed and listed in signoff/pending.
    * - R3-8
      - About 1.2 ns of the 1.9 ns from CLK to SAE at tt passes before the wordline rises. No row fails.
      - minor

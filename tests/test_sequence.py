@@ -83,3 +83,19 @@ def test_holdwake_cen_edges():
     clock = seq.signals["clk"]
     last_fall = max(t for t, level in clock if level == 0 and t < seq.wake_read_ns)
     assert seq.wake_read_ns - last_fall >= module.STANDBY_NS
+
+
+def test_hold_start_matches_the_retention_check():
+    """Every cell that the retention check reads starts in the state it expects."""
+    import re
+    folder = SEQUENCE.parent
+    start = {}
+    for line in (folder / "hold_ic.spice").read_text().splitlines():
+        for node, value in re.findall(r"v\((\S+?)\)=(\S+)", line):
+            start[node] = value
+    checks = re.findall(r"v\((\S+?_q)\)\[last\] (lt|gt) half", (folder / "retention_checks.spice").read_text())
+    assert len(checks) == 256
+    for node, relation in checks:
+        # a check 'lt half' counts an error where a stored 1 has fallen
+        assert start[node] == ("{vdd}" if relation == "lt" else "0")
+        assert start[node + "b"] == ("0" if relation == "lt" else "{vdd}")

@@ -1,6 +1,6 @@
 # Raven-Quad
 
-Raven-Quad is a synchronous single-port SRAM hard macro of 32 words by 8 bits on SKY130, for handheld processor chips. It is built by array partitioning: the 256 cells form four 8x8 sub-blocks, each row one word and each sub-block with its own local bitlines, precharge and replica column. Two address bits select the sub-block and three its row, so an access moves one wordline of eight cells and the eight bitline pairs of one sub-block. Sense enable is self-timed from a replica bitline in each sub-block, followed by a current-starved delay stage with a 3-bit binary-weighted trim on pins. The whole macro is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8, with the kit's models under `$PDK_ROOT`.
+Raven-Quad is a synchronous single-port SRAM hard macro of 32 words by 8 bits on SKY130, for handheld processor chips. It is built by array partitioning: the 256 cells form four 8x8 sub-blocks, each row one word and each sub-block with its own local bitlines, precharge and replica column. Two address bits select the sub-block and three its row, so an access moves one wordline of eight cells and the eight bitline pairs of one sub-block. Sense enable is self-timed: a replica column in each sub-block, whose eight replica cells sit on a dummy wordline loaded like a read wordline, trips a detector, and a delay stage whose ramp is discharged by copies of a read cell adds a 3-bit binary-weighted trim set on pins. The macro is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 under `$PDK_ROOT`; the sub-block is drawn (layout/) and simulated from its extracted netlist in every macro bench, and the periphery is simulated as its schematic.
 
 ## Block diagram
 
@@ -9,13 +9,14 @@ Raven-Quad is a synchronous single-port SRAM hard macro of 32 words by 8 bits on
             |           |                |                    |
       +-----v----+ +----v------+  +------v-------+    +-------v--------+
       | block    | | row       |  | input regs,  |    | SAE timer:     |
-      | select   | | predecoder|  | clock        |    | detector, trim |
-      +----+-----+ +----+------+  | generator    |    | stage, bias    |
-           |            |         +--+--------+--+    +--^---------+---+
-           v            v            | PCH    | WL_EN    | RBL0..3 | SAE
+      | select   | | predecoder|  | clock        |    | detector, cell |
+      +----+-----+ +----+------+  | generator    |    | ramp, trim,    |
+           |            |         +--+--------+--+    | hold latch     |
+           |            |            | PCH    | WL_EN +--^---------+---+
+           v            v            |        |          |         |
    +---------------------------------+--------+--+       |         |
    | 32 wordline drivers + 4 dummy wordline drivers|     |         |
-   +----+-----------+-----------+-----------+------+     |         |
+   +----+-----------+-----------+-----------+------+     | RBL0..3 | SAE
         | WL, DWL   |           |           |            |         |
    +----v---+  +----v---+  +----v---+  +----v---+        |         |
    | sub 0  |  | sub 1  |  | sub 2  |  | sub 3  |--------+         |
@@ -33,68 +34,165 @@ Raven-Quad is a synchronous single-port SRAM hard macro of 32 words by 8 bits on
 
 ## Results
 
-Every figure below is from the transistor schematic (no layout is drawn yet) and names the run that made it. The limits are the specification's.
+Every figure below names the run that made it. "Extracted" means that the sub-block is simulated from the netlist extracted from its drawn layout, with the periphery on its schematic. The limits are the specification's.
 
-The table comes from `signoff run signoff/raven_quad.toml` inside `.ci/run` on a clean clone of commit f4d95ef, at the five corners of the locked limits (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.98 V -40 C, fs 1.62 V 125 C) with the trim codes of trim/codes.spice. "Worst" is the worst corner.
+The table comes from `signoff run signoff/raven_quad.toml` and `signoff run signoff/rq_subblock.toml` inside `.ci/run` on a clean clone of commit 153f61a, at the five corners of the locked limits (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.98 V -40 C, fs 1.62 V 125 C), with the extracted sub-block and the production codes of trim/codes.spice (code 1 at every process). "Worst" is the worst corner.
 
 | row | limit | tt | ss | ff | sf | fs | worst | status |
 |---|---|---|---|---|---|---|---|---|
 | errors, all 256 bits, three patterns (pattern) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| access time, CLK to Q, 20 fF (pattern) | at most 6 ns | 2.45 | 3.53 | 1.96 | 1.90 | 3.70 | 3.70 ns | met |
-| split at sense enable, smallest (pattern) | at least 80 mV | 115.6 | 101.3 | 123.1 | 100.1 | 115.8 | 100.1 mV | met |
-| split at sense enable, largest (pattern) | at most 300 mV | 139.5 | 156.6 | 131.9 | 120.4 | 179.1 | 179.1 mV | met |
-| read SNM at 1.62 V, -40 and 125 C (snm) | at least 130 mV | 467.5 | 480.8 | 451.7 | 419.4 | 505.3 | 419.4 mV | met |
-| sense-amplifier offset sigma, 30 seeds (offset) | at most 12 mV | 3.72 | | | | | 3.72 mV | met |
-| power, 50 MHz, alternating write and read (power) | at most 200 uW | 250.6 | | | | | 250.6 uW | open |
-| standby leakage, 1.98 V, 125 C (leakage) | at most 25 uA | | | 1.35 | | | 1.35 uA | met |
-| read energy against all sub-blocks enabled, stretch (energy) | at most 65 % | 68.6 | | | | | 68.6 % | missed |
+| access time, CLK to Q, 20 fF (pattern) | at most 6 ns | 2.66 | 3.98 | 2.07 | 2.19 | 3.33 | 3.98 ns | met |
+| split at sense enable, smallest (pattern) | at least 80 mV | 132.1 | 141.3 | 116.7 | 180.6 | 88.1 | 88.1 mV | met |
+| split at sense enable, largest (pattern) | at most 300 mV | 154.3 | 166.7 | 135.2 | 199.3 | 105.7 | 199.3 mV | met |
+| read SNM at 1.62 V, worse of -40 and 125 C, bitcell schematic (snm) | at least 130 mV | 467.5 | 480.8 | 451.7 | 419.4 | 505.3 | 419.4 mV | met |
+| sense-amplifier offset sigma, 30 seeds (offset) | at most 12 mV | 5.62 | | | | | 5.62 mV | met |
+| power, 50 MHz, alternating write and read (power) | at most 200 uW | 189.3 | | | | | 189.3 uW | met |
+| standby leakage, 1.98 V, 125 C (leakage) | at most 25 uA | | | 1.54 | | | 1.54 uA | met |
+| read energy against all sub-blocks enabled, stretch (energy) | at most 65 % | 54.6 | | | | | 54.6 % | met |
 | retention at 1.2 V, 125 C, stretch (retention) | 0 errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| drawn sub-block alone, extracted, three patterns (subblock) | 0 errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | model split against transistors (model) | at most 15 % | | | | | | | not built |
 | self-test bench, reset test and flow (logic, reset, flow) | | | | | | | | not built |
 
-The pattern bench writes and reads the checkerboard (even words 0x55, odd words 0xAA), its inverse, and a pass with a different value in every word, and it checks a read of opposite data right after a write in each sub-block. A read takes 6.09 pJ, against 8.88 pJ for the same macro with every sub-block enabled (energy at tt). Open rows and parts not yet built are listed in signoff/pending with their reasons, and doc/design_notes.rst records the attempts on power.
+The project's own rows, from the same run:
+
+| row | limit | figure | where |
+|---|---|---|---|
+| clock_high_errors: read, write and read back with 1 us of CLK high (clkhigh) | 0 | 0 at every corner | one extracted sub-block with the real control path |
+| clock_high_sae_pulses: sense-enable pulses in the two held reads (clkhigh) | exactly 2 | 2 at every corner | same |
+| split_low_slow_hot (pattern) | at least 80 mV | 94.1 mV | ss, 1.62 V, 125 C |
+| errors_slow_hot (pattern) | 0 | 0 | ss, 1.62 V, 125 C |
+| cen_hold_sae_shift (holdwake) | at most 0.25 trim step | 0.043 step (5.3 ps of 123.8 ps) | ss, 1.62 V, 125 C |
+| wake_sae_shift (holdwake) | at most 0.25 trim step | 0.070 step (8.7 ps of 123.8 ps) | ss, 1.62 V, 125 C |
+| holdwake_errors (holdwake) | 0 | 0 | ss, 1.62 V, 125 C |
+
+The pattern bench writes and reads the checkerboard (even words 0x55, odd words 0xAA), its inverse, and a pass with a different value in every word, and it checks a read of opposite data right after a write in each sub-block. A read takes 4.78 pJ, against 8.75 pJ for the same macro with every sub-block enabled (energy at tt). The smallest split, 88.1 mV at fs, is the production code's: code 1 is what the rule gives at 1.8 V, 27 C (trim codes below). Since that run the leakage and retention benches start from the checkerboard in every cell in place of 32 writes (doc/design_notes.rst): leakage at ff then reads 1.33 uA (build/work/lead/lk1) and retention 0 errors (tt and fs, build/work/lead/rt1). Open items and parts not yet built are listed in signoff/pending with their reasons and figures.
 
 ## Interface timing
 
-The pattern bench runs every access at the least times below, with inputs driven through 50 ohm with 50 ps edges and 20 fF on each output. They hold at the five corners of the results table.
+The pattern bench runs every access at the least times below, with inputs driven through 50 ohm with 50 ps edges and 20 fF on each output. They hold at the five corners of the results table and at the four crossings below.
 
 | parameter | value | reason |
 |---|---|---|
-| CLK high, least | 5.0 ns | slowest read, CLK rise to the output latch closed (3.7 ns at fs), with margin |
+| CLK high, least | 5.0 ns | slowest read, CLK rise to Q (3.98 ns at ss, 1.62 V, -40 C), with margin |
+| CLK high, most | none | sense enable fires once an access and the selected block's precharge returns once its wordline has fallen (clkhigh, 1 us of CLK high at every corner and crossing) |
 | CLK low, least | 3.0 ns | bitline and sense-line precharge after a write, ahead of an opposite read |
 | input setup to CLK rise | 3.0 ns | inputs change at the falling edge in the bench |
-| input hold after CLK rise | 0.3 ns | CEN rises at this time after the read of word 31 |
-| t_wake, CEN fall to CLK rise after a deselected cycle | 5.0 ns | the timer bias settles within 2 % in 4.6 ns at fs (timerrun) |
+| input hold after CLK rise | 0.3 ns | CEN rises at this time after a read (holdwake, pattern) |
+| t_wake, CEN fall to CLK rise after a deselected cycle or standby | 3.0 ns | the input setup time: nothing is biased between accesses, so nothing has to settle |
 
-## Block runs
+The holdwake bench (one sub-block with the real registers, clock generator, block select and drivers, 10 ps largest step) compares the sense-enable delay of two reads with an ordinary read of the same word. The read with CEN rising at its 0.3 ns hold fires 2.0 ps later at tt (step 82.8 ps, build/work/lead/hw1) and 5.3 ps later at ss, 1.62 V, 125 C (step 123.8 ps, build/work/lead/hw2); the first read after 20 ns of standby with CEN falling 3.0 ns ahead fires 3.6 and 8.7 ps later. Both stay under a tenth of a trim step (extracted sub-block). The pattern bench prints the same two shifts, but its saved points lie 100 to 150 ps apart across the sense-enable edge, so its figures (up to 115 ps) show the bench's resolution, not the circuit.
 
-The read path was sized from block runs at each corner before the timer was fixed. The figures come from `make blockruns` on the schematic: cellrun (cell current, local bitline capacitance, replica trip), readrun (one sub-block, two sense amplifiers and the timer through real wordline drivers, codes 0 to 7) and timerrun (the timer alone). The sense-node capacitance is the cell current divided by the bitline slope.
+## Trim codes
 
-| corner | cell current (uA) | local bitline (fF) | replica trip (ps) | sense node (fF) | slope (mV/ps) | step (ps) | step (mV) | WL to SAE, code 0 (ps) | split, code 0 (mV) | split, code 6 (mV) | timer bias (uA) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 40.1 | 6.7 | 94 | 158 | 0.253 | 89 | 22.5 | 513 | 90 | 225 | 9.3 |
-| ss | 33.3 | 7.1 | 100 | 170 | 0.195 | 113 | 20.6 | 746 | 111 | 247 | 6.6 |
-| ff | 43.8 | 6.4 | 92 | 159 | 0.275 | 69 | 18.8 | 407 | 74 | 187 | 11.5 |
-| sf | 69.1 | 6.2 | 65 | 162 | 0.427 | 56 | 23.6 | 388 | 108 | 250 | 14.0 |
-| fs | 21.5 | 7.3 | 148 | 157 | 0.137 | 143 | 19.5 | 723 | 73 | 190 | 5.5 |
+Each process takes its trim code by the production rule at 1.8 V and 27 C: the smallest code at which the whole macro reads every bit with at least 100 mV of split, plus one step. `make codes CODE=0` runs the pattern bench at code 0 for every process (build/codes/code0, extracted sub-block):
 
-Code 0 must stay below 100 mV and code 6 reach 100 mV at every process, and a trim step should be 18 to 22 mV. Code 6 reaches 187 mV or more everywhere. Code 0 is above 100 mV at ss and sf (at their -40 C corners), and the step is 18.8 mV at ff and 23.6 mV at sf, so the trim range is still open. trim/codes.spice holds chosen codes (tt 2, ss 1, ff 3, sf 1, fs 3), picked by the rule of the production trim from these runs, until the trim target is built.
+| process | errors | split, smallest (mV) | split, largest (mV) | access (ns) | code |
+|---|---|---|---|---|---|
+| tt | 0 | 120.3 | 130.1 | 2.57 | 1 |
+| ss | 0 | 116.4 | 129.8 | 3.06 | 1 |
+| ff | 0 | 118.6 | 132.0 | 2.20 | 1 |
+| sf | 0 | 130.6 | 147.6 | 2.67 | 1 |
+| fs | 0 | 112.7 | 120.5 | 2.56 | 1 |
+
+Code 0 passes at every process, so every process takes code 1, and trim/codes.spice holds these codes, written by hand from this record until the production trim target writes it. That code 0 already passes means the trim range starts too high: the rule cannot find the 100 mV point from below. This is listed in signoff/pending.
+
+## Tracking over supply and temperature
+
+`make tracking` runs readrun (one extracted sub-block through real wordline drivers, the timer and two sense amplifiers, codes 0 to 7) at every process over 1.62, 1.8 and 1.98 V and -40, 27 and 125 C (build/tracking). The table gives the split at code 0 in mV and, in brackets, its ratio to the 1.8 V, 27 C value of the same process.
+
+| process | 1.62 V -40 C | 1.62 V 27 C | 1.62 V 125 C | 1.8 V -40 C | 1.8 V 27 C | 1.8 V 125 C | 1.98 V -40 C | 1.98 V 27 C | 1.98 V 125 C | worst |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 144.9 (1.13) | 123.1 (0.96) | 100.9 (0.79) | 148.5 (1.16) | 128.2 | 106.2 (0.83) | 152.2 (1.19) | 132.3 (1.03) | 111.4 (0.87) | 21.3 % |
+| ss | 146.3 (1.15) | 123.2 (0.97) | 100.7 (0.79) | 148.8 (1.17) | 127.5 | 105.5 (0.83) | 151.8 (1.19) | 131.2 (1.03) | 109.7 (0.86) | 21.0 % |
+| ff | 139.9 (1.11) | 120.0 (0.96) | 98.8 (0.79) | 144.2 (1.15) | 125.5 | 104.2 (0.83) | 147.9 (1.18) | 129.4 (1.03) | 109.8 (0.87) | 21.3 % |
+| sf | 158.2 (1.14) | 135.9 (0.98) | 109.8 (0.79) | 160.8 (1.16) | 138.6 | 113.7 (0.82) | 162.3 (1.17) | 141.0 (1.02) | 119.3 (0.86) | 20.8 % |
+| fs | 129.8 (1.10) | 111.5 (0.94) | 92.1 (0.78) | 135.9 (1.15) | 118.4 | 98.4 (0.83) | 141.9 (1.20) | 124.1 (1.05) | 103.4 (0.87) | 22.3 % |
+
+The ramp current is a cell current, so the step follows the cell: at ss, 1.62 V the cell current falls from 33.3 to 19.2 uA between -40 and 125 C and the step grows from 109.8 to 121.5 ps. The split still falls by 17 to 18 % from 27 to 125 C at 1.8 V at every process; which part of the path causes it has not been separated by a run. The worst ratio, 0.78 at fs, 1.62 V, 125 C, lies just outside the 20 % aim; it is listed in signoff/pending.
+
+## Crossings
+
+`make -j 4 crossings` runs the block benches, clkhigh and the pattern bench at the crossings of the specification's ranges (build/crossings), and the subblock bench of the drawn sub-block (signoff/rq_subblock.toml). Every macro figure is on the extracted sub-block with the production codes.
+
+| crossing | pattern errors | access (ns) | split, smallest (mV) | split, largest (mV) | subblock errors, split (mV) | clkhigh errors, SAE pulses | cell current (uA) | step (ps) | readpath split, code 1 (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss 1.62 V 125 C | 0 | 3.94 | 94.1 | 116.6 | 0, 95.8 to 116.4 | 0, 2 | 19.5 | 121.5 | 111.9 |
+| ff 1.62 V 125 C | 0 | 2.77 | 99.9 | 117.0 | 0, 100.5 to 117.6 | 0, 2 | 27.7 | 89.5 | 111.8 |
+| fs 1.62 V -40 C | 0 | 3.17 | 124.4 | 151.2 | 0, 127.3 to 138.6 | 0, 2 | 35.3 | 79.7 | 135.1 |
+| sf 1.62 V 125 C | 0 | 3.35 | 111.1 | 129.0 | 0, 110.7 to 131.8 | 0, 2 | 25.7 | 112.9 | 125.3 |
+
+No row misses at a crossing. ss, 1.62 V, 125 C, where the first design read below 80 mV, stays in the project's own configuration as the rows split_low_slow_hot and errors_slow_hot, with the hold and wake rows of holdwake.
+
+The smallest split of the pattern bench lies 11 to 18 mV below the readpath figure at the same crossing. readpath reads two words of sub-block 0 with a 100 ps largest step; the pattern bench reads all 32 words with a 250 ps largest step, and takes its split at a sense-enable time interpolated over points 100 to 150 ps apart, which at 0.15 mV/ps moves the split by about 10 mV. The two do not yet agree within a few millivolts, and signoff/pending lists it.
+
+## Mismatch
+
+`make mismatch` runs readspread (one extracted sub-block with the whole periphery, a read at the production code through the real control path) and cellrun, each with 30 fixed-seed mismatch samples at every corner (build/mismatch, table in doc/mismatch.csv, written by the target). The sense-amplifier offset is not in readspread; its sigma is the row sa_offset.
+
+| corner | cell current, mean / sigma (uA) | WL to SAE, mean / sigma (ps) | split, mean / sigma (mV) | smallest sampled split (mV) | errors |
+|---|---|---|---|---|---|
+| tt | 39.9 / 0.78 | 767.6 / 8.5 | 140.0 / 2.5 | 133.6 | 0 |
+| ss | 33.8 / 0.69 | 1082 / 25.3 | 153.7 / 4.4 | 141.2 | 0 |
+| ff | 44.1 / 1.00 | 624.9 / 8.9 | 125.0 / 3.3 | 120.0 | 0 |
+| sf | 71.4 / 0.97 | 613.4 / 10.0 | 182.3 / 4.6 | 171.7 | 0 |
+| fs | 21.1 / 0.51 | 995.0 / 13.0 | 100.7 / 1.6 | 98.1 | 0 |
+
+The split is the smaller of the eight bits of a read. cellrun gives the cell current alone (tt 40.2 / 0.51 uA, fs 21.6 / 0.30 uA) and the replica trip (tt 79.2 / 0.33 ps).
+
+## Power
+
+The power bench (50 MHz, alternating write and read, every bit changing) reads 189.3 uW at tt with the extracted sub-block (results table). `make powerblocks` repeats it with each block class on its own supply (build/work/lead/pb5, extracted sub-block, code 1), against the architecture's per-block budget:
+
+| block | current (uA) | budget (uA) |
+|---|---|---|
+| input registers, fifteen | 9.66 | 10 |
+| clock generator | 16.64 | 14 |
+| block select | 14.01 | 9 |
+| SAE timer | 8.67 | 11 |
+| sense amplifiers, eight | 15.24 | 16 |
+| write drivers, eight | 12.96 | 17 |
+| output latches with the 20 fF loads | 7.48 | 8.5 |
+| sub-blocks, wordline drivers, predecoder | 11.56 + 8.56 + 0.36 = 20.48 | 14 |
+| total | 105.14 uA, 189.3 uW | about 100 uA, 180 uW |
+
+With the schematic sub-block the same breakdown gives 177.9 uW (build/work/lead/pb6, `signoff sim --schematic`): the drawn bitlines, wordlines and dummy wordlines add 11.4 uW, in the sub-blocks (+2.3 uA), wordline drivers (+2.2 uA) and block select (+1.0 uA). The total meets the 200 uW limit; the clock generator, the block select and the array stay above their budgets, and the 180 uW target is listed in signoff/pending. doc/design_notes.rst records the attempts.
+
+## Area
+
+The sub-block is drawn by layout/rq_subblock.py (klayout.db) under the kit's logic rules; `make layout` writes build/gds/rq_subblock.gds and doc/rq_subblock_layout.png. `signoff run signoff/rq_subblock.toml` gives 0 DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match (489 devices).
+
+| cell | width (um) | height (um) | area (um2) |
+|---|---|---|---|
+| rq_bitcell, and rq_replica_cell from the same drawing | 5.42 | 2.58 | 13.98 |
+| precharge, equaliser and read and write mux leg, per column | 5.42 | 5.00 | 27.10 |
+| rq_subblock: 8x8 cells, replica column, mux row, taps | 52.61 | 23.26 | 1223.7 |
+
+The 64 data cells fill 73 % of the sub-block. The long access (0.42/1.3) and pull-up (0.42/1.0) devices that set the read current make the cell large. The periphery is not drawn, so the macro has no area yet. Extracted wiring capacitance per line: bitline 5.1 fF, complement 4.85 fF, replica bitline 4.4 fF, wordline 13.0 fF, dummy wordline 14.5 fF.
+
+![rq_subblock layout](doc/rq_subblock_layout.png)
 
 ## Run time
 
-The kit's transistor subcircuits carry their own model cards, so ngspice spends about 3.5 minutes expanding the netlist of one macro, and the expansion grows faster than the device count. Each macro bench therefore holds one macro, and the energy comparison runs its two designs in two ngspice runs.
+The kit's transistor subcircuits carry their own model cards, so ngspice spends minutes expanding the netlist of one macro, and the expansion grows faster than the device count. Each macro bench therefore holds one macro and about 2.8 GB; a slice bench (one sub-block with the whole periphery) holds about 1.5 GB. `make test` runs `signoff run` with six jobs (SIGNOFF_JOBS) so that six macro runs fit in the machine's 24 GB.
 
-One run of `.ci/run` on a clean clone of commit f4d95ef on this 8-core machine took 34 minutes of wall time (170 CPU minutes), with one thread per ngspice run. The pattern bench took these times on one core each, the longest runs of the whole set:
+One run of `.ci/run` on a clean clone of commit 153f61a took 63.8 minutes of wall time and 265 CPU minutes on this 8-core machine, with one thread per ngspice run and six runs at once. What takes the time is the pattern bench: each corner is one ngspice run of 1.64 us of the whole macro, and the five corners fill five of the six slots for 30 to 41 minutes. The runs of that clean clone took these wall minutes, each on one core:
 
-| corner | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|
-| pattern bench, CPU minutes | 25.7 | 26.2 | 25.0 | 34.0 | 24.0 |
+| bench | tt | ss | ff | sf | fs | ss 1.62 V 125 C |
+|---|---|---|---|---|---|---|
+| pattern (macro) | 31.2 | 31.8 | 30.4 | 41.0 | 29.2 | 26.1 |
+| retention (macro, 125 C) | 5.0 | 5.2 | 5.3 | 5.6 | 5.2 | |
+| power, leakage, energy (macro) | 5.1 | | 5.3 | | | |
+| energy, two macro runs (macro) | 6.0 | | | | | |
+| clkhigh (one sub-block with the control path) | 1.1 | 1.0 | 1.0 | 1.2 | 1.0 | |
+| holdwake (slice, 10 ps step) | | | | | | 8.7 |
+| subblock, DRC, LVS, extraction (drawn sub-block) | 4.1 minutes for the five corners and the checks | | | | | |
 
-The other macro benches took 4 to 5 minutes each (power, leakage, energy, and retention at each corner).
+The power, leakage, energy and retention runs queued behind the five pattern runs on the sixth slot, so the pattern run at ss, 1.62 V, 125 C started after 33 minutes. The leakage and retention benches now start from the checkerboard in place of 32 writes (about 2 minutes each in place of 5, build/work/lead/lk1 and rt1), the two configurations run side by side, and the rows of that crossing come first among the project's own rows, which by the sum of the run times above should bring `.ci/run` to about 55 minutes; a run on a clean clone of this commit is to measure it.
 
 ## Set-up
 
-The project needs ngspice, the sky130A kit under `$PDK_ROOT` and `signoff`, the sign-off command installed on the machine (`signoff help`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list `signoff/pending`, which `make test` prints.
+The project needs ngspice, the sky130A kit under `$PDK_ROOT`, KLayout's Python module and `signoff`, the sign-off command installed on the machine (`signoff help`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list `signoff/pending`, which `make test` prints.
 
 Run the main job, the pattern bench at the typical corner:
 
@@ -104,16 +202,17 @@ Run the tests (the measurement unit tests, the check that generated netlists are
 
     make test
 
-`.ci/run` installs the system and Python packages that these commands use and then calls `make test`.
+`.ci/run` installs the system and Python packages that these commands use and then calls `make test`. The runs outside CI are `make codes CODE=K`, `make tracking`, `make -j 4 crossings`, `make mismatch`, `make powerblocks` and `make blockruns`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| cells/ | one subcircuit per block; `rq_subblock.spice` is written by `gen_subblock.py` and `raven_quad.spice` by `gen_top.py` |
-| benches/ | plain ngspice decks, one per row of the specification, and the block runs; the stimulus files are written by `gen_pattern.py` |
+| cells/ | one subcircuit per block; `rq_subblock.spice` is written by `gen_subblock.py` and `raven_quad.spice` (with the split-supply, all-blocks and one-sub-block variants in benches/) by `gen_top.py` |
+| layout/ | `rq_subblock.py`, which draws the leaf cells and the sub-block, and `plot.py`, which draws the picture in doc/ |
+| benches/ | plain ngspice decks, one per row of the specification, the block runs and the slice benches; the stimulus files are written by `gen_pattern.py` |
 | trim/ | `codes.spice`, the trim code of each process |
-| rqmeasure/ | the Python measurement of the pattern bench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests, own test inputs (`cases/`) and planted faults (`faults/`) |
-| doc/ | the design review and the notes on design failures |
+| rqmeasure/ | the Python measurements of the pattern, energy and mismatch runs |
+| signoff/ | the two sign-off configurations, their locked limits and the pending list |
+| tests/ | unit tests and planted faults (`faults/`) |
+| doc/ | the design review, the notes on design failures, the mismatch table and the layout picture |
