@@ -36,7 +36,7 @@ Raven-Quad is a synchronous single-port SRAM hard macro of 32 words by 8 bits on
 
 Every figure below names the run that made it. "Extracted" means that the sub-block is simulated from the netlist extracted from its drawn layout, with the periphery on its schematic. The limits are the specification's.
 
-The table comes from `signoff run signoff/raven_quad.toml` and `signoff run signoff/rq_subblock.toml` inside `.ci/run` on a clean clone of commit 153f61a, at the five corners of the locked limits (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.98 V -40 C, fs 1.62 V 125 C), with the extracted sub-block and the production codes of trim/codes.spice (code 1 at every process). "Worst" is the worst corner.
+The table comes from `signoff run signoff/raven_quad.toml` and `signoff run signoff/rq_subblock.toml` inside `.ci/run` on a clean clone of commit d2d5a71, at the five corners of the locked limits (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.98 V -40 C, fs 1.62 V 125 C), with the extracted sub-block and the production codes of trim/codes.spice (code 1 at every process). "Worst" is the worst corner.
 
 | row | limit | tt | ss | ff | sf | fs | worst | status |
 |---|---|---|---|---|---|---|---|---|
@@ -45,9 +45,9 @@ The table comes from `signoff run signoff/raven_quad.toml` and `signoff run sign
 | split at sense enable, smallest (pattern) | at least 80 mV | 132.1 | 141.3 | 116.7 | 180.6 | 88.1 | 88.1 mV | met |
 | split at sense enable, largest (pattern) | at most 300 mV | 154.3 | 166.7 | 135.2 | 199.3 | 105.7 | 199.3 mV | met |
 | read SNM at 1.62 V, worse of -40 and 125 C, bitcell schematic (snm) | at least 130 mV | 467.5 | 480.8 | 451.7 | 419.4 | 505.3 | 419.4 mV | met |
-| sense-amplifier offset sigma, 30 seeds (offset) | at most 12 mV | 5.62 | | | | | 5.62 mV | met |
+| sense-amplifier offset sigma, 30 seeds, amplifier schematic (offset) | at most 12 mV | 5.62 | | | | | 5.62 mV | met |
 | power, 50 MHz, alternating write and read (power) | at most 200 uW | 189.3 | | | | | 189.3 uW | met |
-| standby leakage, 1.98 V, 125 C (leakage) | at most 25 uA | | | 1.54 | | | 1.54 uA | met |
+| standby leakage, 1.98 V, 125 C (leakage) | at most 25 uA | | | 1.33 | | | 1.33 uA | met |
 | read energy against all sub-blocks enabled, stretch (energy) | at most 65 % | 54.6 | | | | | 54.6 % | met |
 | retention at 1.2 V, 125 C, stretch (retention) | 0 errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | drawn sub-block alone, extracted, three patterns (subblock) | 0 errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
@@ -66,7 +66,7 @@ The project's own rows, from the same run:
 | wake_sae_shift (holdwake) | at most 0.25 trim step | 0.070 step (8.7 ps of 123.8 ps) | ss, 1.62 V, 125 C |
 | holdwake_errors (holdwake) | 0 | 0 | ss, 1.62 V, 125 C |
 
-The pattern bench writes and reads the checkerboard (even words 0x55, odd words 0xAA), its inverse, and a pass with a different value in every word, and it checks a read of opposite data right after a write in each sub-block. A read takes 4.78 pJ, against 8.75 pJ for the same macro with every sub-block enabled (energy at tt). The smallest split, 88.1 mV at fs, is the production code's: code 1 is what the rule gives at 1.8 V, 27 C (trim codes below). Since that run the leakage and retention benches start from the checkerboard in every cell in place of 32 writes (doc/design_notes.rst): leakage at ff then reads 1.33 uA (build/work/lead/lk1) and retention 0 errors (tt and fs, build/work/lead/rt1). Open items and parts not yet built are listed in signoff/pending with their reasons and figures.
+The pattern bench writes and reads the checkerboard (even words 0x55, odd words 0xAA), its inverse, and a pass with a different value in every word, and it checks a read of opposite data right after a write in each sub-block. A read takes 4.78 pJ, against 8.75 pJ for the same macro with every sub-block enabled (energy at tt). The smallest split, 88.1 mV at fs, is the production code's: code 1 is what the rule gives at 1.8 V, 27 C (trim codes below). The leakage and retention benches start from the checkerboard in every cell and write one word before the hold (doc/design_notes.rst); with 32 writes, on commit 153f61a, leakage read 1.54 uA. Open items and parts not yet built are listed in signoff/pending with their reasons and figures.
 
 ## Interface timing
 
@@ -176,19 +176,18 @@ The 64 data cells fill 73 % of the sub-block. The long access (0.42/1.3) and pul
 
 The kit's transistor subcircuits carry their own model cards, so ngspice spends minutes expanding the netlist of one macro, and the expansion grows faster than the device count. Each macro bench therefore holds one macro and about 2.8 GB; a slice bench (one sub-block with the whole periphery) holds about 1.5 GB. `make test` runs `signoff run` with six jobs (SIGNOFF_JOBS) so that six macro runs fit in the machine's 24 GB.
 
-One run of `.ci/run` on a clean clone of commit 153f61a took 63.8 minutes of wall time and 265 CPU minutes on this 8-core machine, with one thread per ngspice run and six runs at once. What takes the time is the pattern bench: each corner is one ngspice run of 1.64 us of the whole macro, and the five corners fill five of the six slots for 30 to 41 minutes. The runs of that clean clone took these wall minutes, each on one core:
+One run of `.ci/run` on a clean clone of commit d2d5a71 took 51.0 minutes of wall time and 239 CPU minutes on this 8-core machine, with one thread per ngspice run and six runs at once; the run of commit 153f61a took 63.8 minutes. What takes the time is the pattern bench: each corner is one ngspice run of 1.64 us of the whole macro, the five corners fill five of the six slots for 28 to 39 minutes, and the run at ss, 1.62 V, 125 C starts after the power, leakage, energy and retention runs that queue on the sixth slot (23 minutes) and ends last. The runs of the d2d5a71 clone took these wall minutes, each on one core:
 
 | bench | tt | ss | ff | sf | fs | ss 1.62 V 125 C |
 |---|---|---|---|---|---|---|
-| pattern (macro) | 31.2 | 31.8 | 30.4 | 41.0 | 29.2 | 26.1 |
-| retention (macro, 125 C) | 5.0 | 5.2 | 5.3 | 5.6 | 5.2 | |
-| power, leakage, energy (macro) | 5.1 | | 5.3 | | | |
-| energy, two macro runs (macro) | 6.0 | | | | | |
-| clkhigh (one sub-block with the control path) | 1.1 | 1.0 | 1.0 | 1.2 | 1.0 | |
-| holdwake (slice, 10 ps step) | | | | | | 8.7 |
-| subblock, DRC, LVS, extraction (drawn sub-block) | 4.1 minutes for the five corners and the checks | | | | | |
+| pattern (macro) | 30.4 | 31.2 | 29.4 | 38.5 | 27.9 | 27.3 |
+| retention (macro, 125 C) | 2.5 | 2.6 | 2.2 | 1.8 | 2.1 | |
+| power (tt), leakage (ff) (macro) | 4.6 | | 1.6 | | | |
+| energy, two macro runs in one command | 5.0 | | | | | |
+| clkhigh (one sub-block with the control path) | 1.0 | 0.8 | 0.9 | 0.8 | 0.7 | |
+| holdwake (slice, 10 ps step) | | | | | | 7.5 |
 
-The power, leakage, energy and retention runs queued behind the five pattern runs on the sixth slot, so the pattern run at ss, 1.62 V, 125 C started after 33 minutes. The leakage and retention benches now start from the checkerboard in place of 32 writes (about 2 minutes each in place of 5, build/work/lead/lk1 and rt1), the two configurations run side by side, and the rows of that crossing come first among the project's own rows, which by the sum of the run times above should bring `.ci/run` to about 55 minutes; a run on a clean clone of this commit is to measure it.
+The drawn sub-block's configuration (DRC, LVS, extraction and the subblock bench at five corners, 18 minutes) runs beside the macro's on one core. On 153f61a the leakage and retention runs still wrote the whole array (5 minutes each), the configurations ran one after the other, and the crossing's pattern run started after 33 minutes.
 
 ## Set-up
 
