@@ -106,7 +106,7 @@ The dummy block line drove one wordline-driver input against eight on a block li
 Sense-enable shift of the CEN-hold read read from too coarse a step
 -------------------------------------------------------------------
 
-The whole-macro runs at 1.8 V, 27 C (make codes CODE=0, build/codes/code0, extracted sub-block) gave the CEN-hold read a sense enable 45.5 ps earlier than a checkerboard read of the same word at tt and 45.9 ps earlier at ss, against a quarter step of about 20 ps, and ordinary reads spread over 68 ps at tt and 126 ps at ss. The pattern bench takes steps of up to 250 ps, and its saved points lie 100 to 150 ps apart across the sense-enable edge, so the 50 % point is interpolated over a span larger than the shift. The holdwake bench repeats both reads on one sub-block with the real control path and a 10 ps largest step: the CEN-hold read is 2.0 ps and the first read after standby 3.6 ps from an ordinary read at tt (step 82.8 ps, build/work/lead/hw1), and 5.3 and 8.7 ps at ss, 1.62 V, 125 C (step 123.8 ps, build/work/lead/hw2). The circuit was not changed. holdwake carries the rows at the slowest crossing, and the pattern bench's two shift figures are only a coarse check.
+The whole-macro runs at 1.8 V, 27 C (make codes CODE=0, build/codes/code0, extracted sub-block) gave the CEN-hold read a sense enable 45.5 ps earlier than a checkerboard read of the same word at tt and 45.9 ps earlier at ss, against a quarter step of about 20 ps, and ordinary reads spread over 68 ps at tt and 126 ps at ss. The pattern bench takes steps of up to 250 ps, and its saved points lie 100 to 150 ps apart across the sense-enable edge, so the 50 % point is interpolated over a span larger than the shift. The holdwake bench repeats both reads on one sub-block with the real control path and a 10 ps largest step: the CEN-hold read is 2.0 ps and the first read after standby 3.6 ps from an ordinary read at tt (step 82.8 ps, build/runs/hw1), and 5.3 and 8.7 ps at ss, 1.62 V, 125 C (step 123.8 ps, build/runs/hw2). The circuit was not changed. holdwake carries the rows at the slowest crossing, and the pattern bench's two shift figures are only a coarse check.
 
 Power above the limit
 ---------------------
@@ -138,4 +138,4 @@ The power bench at tt read above the 200 uW limit in the first design. The attem
 Hold benches shortened for CI time
 ----------------------------------
 
-With six macro runs at once (the most that fit in 24 GB), the five corner pattern runs hold five slots for about 35 minutes, and the power, leakage, energy and five retention runs queued on the sixth took 33 minutes before the pattern run at ss, 1.62 V, 125 C could start, so `.ci/run` took 63.8 minutes (clean clone of 153f61a). The leakage and retention benches wrote the checkerboard through the interface, 32 cycles before the hold. They now start with the checkerboard in every cell from initial conditions (hold_ic.spice, written by gen_pattern.py) and write word 31 once, which leaves the registers and drivers as a full pass does; each run now simulates 86 ns in place of 330 ns. Retention still gives 0 errors (tt and fs at 125 C, build/work/lead/rt1). Leakage at ff, 1.98 V, 125 C reads 1.33 uA in place of 1.54 uA (build/work/lead/lk1): the nodes that no access touched start from the operating point in place of the transient of 32 writes. The configurations also run side by side, and the rows of the slowest crossing come first among the project's own rows.
+With six macro runs at once (the most that fit in 24 GB), the five corner pattern runs hold five slots for about 35 minutes, and the power, leakage, energy and five retention runs queued on the sixth took 33 minutes before the pattern run at ss, 1.62 V, 125 C could start, so `.ci/run` took 63.8 minutes (clean clone of 153f61a). The leakage and retention benches wrote the checkerboard through the interface, 32 cycles before the hold. They now start with the checkerboard in every cell from initial conditions (hold_ic.spice, written by gen_pattern.py) and write word 31 once, which leaves the registers and drivers as a full pass does; each run now simulates 86 ns in place of 330 ns. Retention still gives 0 errors (tt and fs at 125 C, build/runs/rt1). Leakage at ff, 1.98 V, 125 C reads 1.33 uA in place of 1.54 uA (build/runs/lk1): the nodes that no access touched start from the operating point in place of the transient of 32 writes. The configurations also run side by side, and the rows of the slowest crossing come first among the project's own rows.

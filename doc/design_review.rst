@@ -105,7 +105,7 @@ The first landed design was reviewed by reading its netlists and benches, by blo
    * - R3-4
      - CEN rising at its 0.3 ns hold switched the timer bias off before the access had started, so sense enable came late or not at all. Reproduced with timerrun on the first-design timer at ss: with the bias enable falling 0.3 ns into the access, sense enable never fired.
      - moderate
-     - The timer holds no bias, so the pin CEN after its hold time cannot reach it. The holdwake bench (one sub-block with the real control path, 10 ps largest step) compares the sense-enable delay of the CEN-hold read with an ordinary read of the same word: 5.3 ps against a step of 123.8 ps at ss, 1.62 V, 125 C (0.04 step, build/work/lead/hw2, extracted sub-block), and 2.0 ps against 82.8 ps at tt (hw1).
+     - The timer holds no bias, so the pin CEN after its hold time cannot reach it. The holdwake bench (one sub-block with the real control path, 10 ps largest step) compares the sense-enable delay of the CEN-hold read with an ordinary read of the same word: 5.3 ps against a step of 123.8 ps at ss, 1.62 V, 125 C (0.04 step, build/runs/hw2, extracted sub-block), and 2.0 ps against 82.8 ps at tt (hw1).
      - holdwake; row cen_hold_sae_shift (at most a quarter step at ss, 1.62 V, 125 C)
    * - R3-5
      - The dummy wordline led the read wordline by 82.6 ps at ff and 111.6 ps at tt (skew bench on the first-design block select), and readrun drove both from one ideal edge.
@@ -115,13 +115,13 @@ The first landed design was reviewed by reading its netlists and benches, by blo
    * - R3-6
      - t_wake was judged by the bias voltage and was 5.7 ns at ss, 1.62 V, 125 C against the 5.0 ns stated. Reproduced with timerrun on the first-design timer at ss: 266 ps late with 3 ns of lead, against a quarter step of 29 ps.
      - moderate
-     - No bias is left to wake. t_wake is 3.0 ns, the setup time of every other input. The first read after 20 ns of standby fires sense enable 8.7 ps after an ordinary read of the same word against a step of 123.8 ps at ss, 1.62 V, 125 C (0.07 step, holdwake, build/work/lead/hw2), and 3.6 ps against 82.8 ps at tt (hw1).
+     - No bias is left to wake. t_wake is 3.0 ns, the setup time of every other input. The first read after 20 ns of standby fires sense enable 8.7 ps after an ordinary read of the same word against a step of 123.8 ps at ss, 1.62 V, 125 C (0.07 step, holdwake, build/runs/hw2), and 3.6 ps against 82.8 ps at tt (hw1).
      - holdwake; row wake_sae_shift (at most a quarter step at ss, 1.62 V, 125 C)
    * - R3-7
      - Power at tt of 250.6 uW against 200 uW, spread over ten blocks.
      - serious
      - Per-block cuts in the registers, sense amplifiers, write drivers, block select, output latches and timer, checked by a breakdown with each block class on its own supply.
-     - power (189.3 uW at tt with the extracted sub-block, powerblocks build/work/lead/pb5); make powerblocks, table in the README. The 180 uW design target is still missed and listed in signoff/pending.
+     - power (189.3 uW at tt with the extracted sub-block, powerblocks build/runs/pb5); make powerblocks, table in the README. The 180 uW design target is still missed and listed in signoff/pending.
    * - R3-8
      - About 1.2 ns of the 1.9 ns from CLK to SAE at tt passes before the wordline rises. No row fails.
      - minor

@@ -81,7 +81,7 @@ The pattern bench runs every access at the least times below, with inputs driven
 | input hold after CLK rise | 0.3 ns | CEN rises at this time after a read (holdwake, pattern) |
 | t_wake, CEN fall to CLK rise after a deselected cycle or standby | 3.0 ns | the input setup time: nothing is biased between accesses, so nothing has to settle |
 
-The holdwake bench (one sub-block with the real registers, clock generator, block select and drivers, 10 ps largest step) compares the sense-enable delay of two reads with an ordinary read of the same word. The read with CEN rising at its 0.3 ns hold fires 2.0 ps later at tt (step 82.8 ps, build/work/lead/hw1) and 5.3 ps later at ss, 1.62 V, 125 C (step 123.8 ps, build/work/lead/hw2); the first read after 20 ns of standby with CEN falling 3.0 ns ahead fires 3.6 and 8.7 ps later. Both stay under a tenth of a trim step (extracted sub-block). The pattern bench prints the same two shifts, but its saved points lie 100 to 150 ps apart across the sense-enable edge, so its figures (up to 115 ps) show the bench's resolution, not the circuit.
+The holdwake bench (one sub-block with the real registers, clock generator, block select and drivers, 10 ps largest step) compares the sense-enable delay of two reads with an ordinary read of the same word. The read with CEN rising at its 0.3 ns hold fires 2.0 ps later at tt (step 82.8 ps, build/runs/hw1) and 5.3 ps later at ss, 1.62 V, 125 C (step 123.8 ps, build/runs/hw2); the first read after 20 ns of standby with CEN falling 3.0 ns ahead fires 3.6 and 8.7 ps later. Both stay under a tenth of a trim step (extracted sub-block). The pattern bench prints the same two shifts, but its saved points lie 100 to 150 ps apart across the sense-enable edge, so its figures (up to 115 ps) show the bench's resolution, not the circuit.
 
 ## Trim codes
 
@@ -142,7 +142,7 @@ The split is the smaller of the eight bits of a read. cellrun gives the cell cur
 
 ## Power
 
-The power bench (50 MHz, alternating write and read, every bit changing) reads 189.3 uW at tt with the extracted sub-block (results table). `make powerblocks` repeats it with each block class on its own supply (build/work/lead/pb5, extracted sub-block, code 1), against the architecture's per-block budget:
+The power bench (50 MHz, alternating write and read, every bit changing) reads 189.3 uW at tt with the extracted sub-block (results table). `make powerblocks` repeats it with each block class on its own supply (build/runs/pb5, extracted sub-block, code 1), against the architecture's per-block budget:
 
 | block | current (uA) | budget (uA) |
 |---|---|---|
@@ -156,7 +156,7 @@ The power bench (50 MHz, alternating write and read, every bit changing) reads 1
 | sub-blocks, wordline drivers, predecoder | 11.56 + 8.56 + 0.36 = 20.48 | 14 |
 | total | 105.14 uA, 189.3 uW | about 100 uA, 180 uW |
 
-With the schematic sub-block the same breakdown gives 177.9 uW (build/work/lead/pb6, `signoff sim --schematic`): the drawn bitlines, wordlines and dummy wordlines add 11.4 uW, in the sub-blocks (+2.3 uA), wordline drivers (+2.2 uA) and block select (+1.0 uA). The total meets the 200 uW limit; the clock generator, the block select and the array stay above their budgets, and the 180 uW target is listed in signoff/pending. doc/design_notes.rst records the attempts.
+With the schematic sub-block the same breakdown gives 177.9 uW (build/runs/pb6, `signoff sim --schematic`): the drawn bitlines, wordlines and dummy wordlines add 11.4 uW, in the sub-blocks (+2.3 uA), wordline drivers (+2.2 uA) and block select (+1.0 uA). The total meets the 200 uW limit; the clock generator, the block select and the array stay above their budgets, and the 180 uW target is listed in signoff/pending. doc/design_notes.rst records the attempts.
 
 ## Area
 
