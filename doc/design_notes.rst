@@ -1,7 +1,7 @@
 Design failures and their fixes
 ===============================
 
-Each note gives what was seen, its cause and the change made. The runs named are schematic runs at the corner given.
+Each note gives what was seen, its cause and the change made. The runs named are schematic runs at the corner given, unless a note says that the sub-block was extracted.
 
 Slow sense-enable edge inflated the split
 -----------------------------------------

@@ -168,7 +168,7 @@ The sub-block is drawn by layout/rq_subblock.py (klayout.db) under the kit's log
 | precharge, equaliser and read and write mux leg, per column | 5.42 | 5.00 | 27.10 |
 | rq_subblock: 8x8 cells, replica column, mux row, taps | 52.61 | 23.26 | 1223.7 |
 
-The 64 data cells fill 73 % of the sub-block. The long access (0.42/1.3) and pull-up (0.42/1.0) devices that set the read current make the cell large. The periphery is not drawn, so the macro has no area yet. Extracted wiring capacitance per line: bitline 5.1 fF, complement 4.85 fF, replica bitline 4.4 fF, wordline 13.0 fF, dummy wordline 14.5 fF.
+The 64 data cells fill 73 % of the sub-block. The long access (0.42/1.3) and pull-up (0.42/1.0) devices that set the read current make the cell large. The periphery is not drawn, so the macro has no area yet. Wiring capacitance per line in the extracted netlist (`signoff extract signoff/rq_subblock.toml`, build/work/layout/extract): bitline 5.1 fF, complement 4.85 fF, replica bitline 4.4 fF, wordline 13.0 fF, dummy wordline 14.5 fF.
 
 ![rq_subblock layout](doc/rq_subblock_layout.png)
 
