@@ -19,7 +19,7 @@ GENERATED := cells/rq_subblock.spice cells/raven_quad.spice benches/raven_quad_a
 	benches/pattern_stimulus.spice benches/pattern_sequence.csv benches/power_stimulus.spice \
 	benches/hold_stimulus.spice benches/hold_ic.spice benches/energy_stimulus.spice benches/retention_checks.spice
 
-.PHONY: all venv netlists check-generated pattern unit signoff test powerblocks blockruns tracking codes mismatch crossings clean
+.PHONY: all venv netlists check-generated pattern unit signoff test powerblocks blockruns tracking codes trim sweeps plots mismatch crossings clean
 
 all: netlists
 
@@ -96,6 +96,28 @@ CODE ?= 0
 codes: netlists layout
 	$(SIGNOFF) sim signoff/raven_quad.toml pattern_code --corner $(subst $(space),$(comma),$(CORNERS)) \
 	  --at vdd=1.8 --at temp=27 --at code=$(CODE) -j 5 --out build/codes/code$(CODE)
+
+# production trim: the code stepped from 0 on the whole macro at 1.8 V and 27 C, one run per
+# process; writes trim/codes.spice and trim/record.csv, or nothing when a process fails
+trim: netlists layout
+	rm -rf build/trim
+	$(SIGNOFF) sim signoff/raven_quad.toml trim --corner $(subst $(space),$(comma),$(CORNERS)) \
+	  --at vdd=1.8 --at temp=27 -j 5 --out build/trim
+	$(PYTHON) -m rqmeasure.trim select build/trim
+
+# read model over code, supply and temperature at every process, outside CI; writes
+# doc/model_sweeps.csv and doc/model_failure.png
+sweeps: netlists layout
+	rm -rf build/sweeps
+	$(SIGNOFF) sim signoff/raven_quad.toml sweepblocks --corner $(subst $(space),$(comma),$(CORNERS)) \
+	  --at vdd=1.62,1.8,1.98 --at temp=-40,27,125 -j $(JOBS) --out build/sweeps
+	$(PYTHON) -m model.sweeps write build/sweeps
+
+# datasheet plots: the model bench's read at tt, and the split against code from the runs
+# of make tracking (build/tracking), which this target does not repeat
+plots: netlists layout
+	$(SIGNOFF) sim signoff/raven_quad.toml model --corner tt --out build/plots
+	$(PYTHON) doc/plots.py build/plots/spec/model/tt build/tracking
 
 # read path and cell under fixed-seed mismatch, 30 samples at each corner
 mismatch: netlists layout

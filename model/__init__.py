@@ -1,0 +1,1 @@
+"""Read model of the macro: sense-line split and read failure probability."""
