@@ -139,3 +139,23 @@ Hold benches shortened for CI time
 ----------------------------------
 
 With six macro runs at once (the most that fit in 24 GB), the five corner pattern runs hold five slots for about 35 minutes, and the power, leakage, energy and five retention runs queued on the sixth took 33 minutes before the pattern run at ss, 1.62 V, 125 C could start, so `.ci/run` took 63.8 minutes (clean clone of 153f61a). The leakage and retention benches wrote the checkerboard through the interface, 32 cycles before the hold. They now start with the checkerboard in every cell from initial conditions (hold_ic.spice, written by gen_pattern.py) and write word 31 once, which leaves the registers and drivers as a full pass does; each run now simulates 86 ns in place of 330 ns. Retention still gives 0 errors (tt and fs at 125 C, build/runs/rt1). Leakage at ff, 1.98 V, 125 C reads 1.33 uA in place of 1.54 uA (build/runs/lk1): the nodes that no access touched start from the operating point in place of the transient of 32 writes. The configurations also run side by side, and the rows of the slowest crossing come first among the project's own rows.
+
+The first read model overstated the split by 38 %
+-------------------------------------------------
+
+The first model took the cell current with its bitline held at the supply and the development time from the wordline's 50 % point to SAE. At tt it gave 197.4 mV against 142.6 mV from the transistor read (model bench, build/runs/model, extracted sub-block, code 1), 38.4 % high. The access device barely conducts at half the wordline swing, and the shared sense line follows the bitline through the read mux. The development time now starts where the cell current reaches half its value and loses the sense line's lag, the intercept of its ramp under a test current (86 ps at tt). That gave 149.5 mV (4.8 %), but 14.8 % at ss, 1.62 V, -40 C (179.5 against 156.3 mV). The reference cell's bitline now follows the discharging bitline of the read, and its current is taken halfway through the development, so the current falls with the bitline as the read cell's does. The model then lies within 0.0 to 9.7 % of the transistors at the five corners (worst ss, 171.4 against 156.3 mV).
+
+The model's transistor read ended before the second read at ss
+--------------------------------------------------------------
+
+At ss, 1.62 V, -40 C the model bench stopped with a failed measurement, because its transient ended 3 ns after the second read's clock edge, before sense enable. The bench reported the error from ngspice and gave no figure. The transient now runs to the end of the stimulus (45 ns).
+
+The trim selection read the wrong log
+-------------------------------------
+
+The first `make trim` ran the five processes and then wrote nothing, because the selection looked for each run's output in run.log, while signoff keeps a command bench's output in command.log. It stopped as it should on a missing record. The selection now reads command.log, with a unit test, and was run again on the same five runs (build/trim).
+
+The late-precharge fault that the replica cancels
+-------------------------------------------------
+
+Precharge-release drivers at minimum widths with the usual channel moved the transistor read by 3 % at tt (142.6 to 138.4 mV, build/runs/fault), because the replica bitline is held by the same late precharge and delays SAE by about as much. Only a release slow enough to overlap the wordline by a large part of its rise, minimum widths with a 1 um channel, drops the split to 49.6 mV at tt (build/runs/fault) while the model's inputs stay where they were; that is the planted fault.

@@ -36,7 +36,7 @@ The architecture was reviewed against the specification and its locked limits by
      - Production trim where code 7 is the first code with 100 mV. The guard step needs code 8. The no-pass case was undefined, and a search by errors alone picks a code far below the 100 mV point.
      - serious
      - Code 6 must reach 100 mV at every process. The trim target exits non-zero and writes nothing on no pass or overflow. The self-test runs at the applied code and does not search.
-     - not built yet (production trim target, self-test); listed in signoff/pending
+     - make trim (build/trim, trim/record.csv) and tests/test_trim.py (overflow at code 7, no pass, garbled record, processes in both orders); logic_bench, where rq_bist runs at the applied code. Code 0 already gives at least 112.7 mV at every process, so the guard step never reaches code 8; that code 0 passes is listed in signoff/pending as trim_range
    * - DR6
      - ss and fs at 1.62 V with a 14 to 15 mV step. The trimmed split is about 115 mV and the -30 % spread over supply and temperature leaves 80 mV or less.
      - serious
@@ -66,7 +66,7 @@ The architecture was reviewed against the specification and its locked limits by
      - Address aliasing. With even words 0x55 and odd words 0xAA the data depends on A[0] alone, so a block select with A[3] wired in place of A[4] (two words on one row) still reads correctly in both passes.
      - serious
      - The pattern bench adds a pass that writes a different value to every word (each odd word the complement of the even word below it) and reads all 32 back. Its errors count; it is left out of the access time. The self-test gets the same pass when it is built.
-     - pattern (write_unique and read_unique phases); self-test not built yet
+     - pattern (write_unique and read_unique phases); logic_bench, where rq_bist writes a different value to every word and a behavioural macro that ignores address bit 1 or bit 4 fails
    * - R2-2
      - Precharge recovery after a write. A write pulls a bitline to 0 V, while the checked reads near a write read the same data, so a residue left by a short CLK low time helps them. A write of 0x55 followed by a read of 0xAA from another row of the same sub-block can fail.
      - serious
@@ -96,7 +96,7 @@ The first landed design was reviewed by reading its netlists and benches, by blo
      - The trim codes were chosen from block runs at each corner's own supply and temperature, so ss took code 1 from -40 C where the rule at 1.8 V and 27 C gives another code.
      - serious
      - Every process's code is picked by the production rule at 1.8 V and 27 C from pattern runs of the whole circuit (pattern_code), and the code is held at every corner.
-     - make codes CODE=0 (build/codes/code0): code 0 passes at every process, so every process takes code 1; the record is in the README and trim/codes.spice names it
+     - make trim (build/trim), which writes trim/codes.spice and trim/record.csv: code 0 passes at every process, so every process takes code 1, the same codes as the earlier hand pick from make codes CODE=0
    * - R3-3
      - With CLK held high the selected block stays without precharge, the replica line recharges and sense enable fires again; a second read of unprecharged lines follows. Reproduced with clkhigh on the first-design timer and clock generator at ff: 12 sense-enable pulses in place of 2.
      - serious
@@ -111,7 +111,7 @@ The first landed design was reviewed by reading its netlists and benches, by blo
      - The dummy wordline led the read wordline by 82.6 ps at ff and 111.6 ps at tt (skew bench on the first-design block select), and readrun drove both from one ideal edge.
      - moderate
      - Each dummy block line carries seven wordline-driver inputs' worth of gate, and all eight replica cells sit on the dummy wordline, which then carries the sixteen access gates of a wordline. The read path is also simulated through the real registers, clock generator, block select and drivers (readpath, subblock).
-     - skew and readpath at every corner; subblock; readspread under mismatch (make mismatch). The pattern bench's smallest split still lies 11 to 18 mV below readpath's at the crossings (make crossings), listed in signoff/pending as split_agreement.
+     - skew and readpath at every corner; subblock; readspread under mismatch (make mismatch). The pattern bench's smallest split still lies 11 to 18 mV below readpath's at the crossings (make crossings), listed in signoff/pending as split_agreement. The read model takes its inputs from block runs with ideal control edges, so that a fault in the control path moves the transistors and not the model, and agrees with a read through the real registers, clock generator, block select and drivers within 0.0 to 9.7 % (model_split at five corners).
    * - R3-6
      - t_wake was judged by the bias voltage and was 5.7 ns at ss, 1.62 V, 125 C against the 5.0 ns stated. Reproduced with timerrun on the first-design timer at ss: 266 ps late with 3 ns of lead, against a quarter step of 29 ps.
      - moderate

@@ -73,7 +73,7 @@ def read_points(folder):
         match = POINT.match(run.name)
         if not match:
             raise MeasurementError(f"{run}: not a process, temperature and supply point")
-        log = run / "run.log"
+        log = run / "command.log"
         if not log.is_file():
             raise MeasurementError(f"{log} is missing")
         key = (match.group(1), float(match.group(3)), float(match.group(2)))
@@ -123,7 +123,7 @@ def plot(table):
     axes[0].set_xlabel("trim code (1.8 V, 27 C)")
     axes[1].set_xlabel("supply (V), code 0, 27 C")
     axes[2].set_xlabel("temperature (C), code 0, 1.8 V")
-    axes[0].set_ylabel("log10 failure probability per macro read")
+    axes[0].set_ylabel("log10 P(fail), any of 256 cells")
     axes[0].legend(fontsize=8)
     for axis in axes:
         axis.grid(True, alpha=0.3)

@@ -156,7 +156,7 @@ def test_sweep_points_and_rows(tmp_path):
         run = tmp_path / "spec" / "sweepblocks" / name
         run.mkdir(parents=True)
         point = dict(POINT, i_cell_ua=current)
-        run.joinpath("run.log").write_text("".join(f"{key} = {value}\n" for key, value in point.items()))
+        run.joinpath("command.log").write_text("".join(f"{key} = {value}\n" for key, value in point.items()))
     points = read_points(tmp_path)
     assert set(points) == {("tt", 1.8, 27.0), ("ss", 1.62, 125.0)}
     table = rows(points, record)

@@ -1,0 +1,163 @@
+Raven-Quad 32 x 8 SRAM macro
+============================
+
+Raven-Quad is a synchronous single-port SRAM of 32 words by 8 bits on SKY130, for handheld processor chips. It works from 1.62 to 1.98 V and from -40 to 125 C. The 256 cells form four sub-blocks of 8 x 8, each with its own bitlines, precharge and replica column; A[4:3] select the sub-block and A[2:0] its row, so an access moves one wordline of eight cells and eight bitline pairs. Sense enable is self-timed by the replica column of the selected sub-block and a delay stage with a 3-bit trim on pins, set once in production.
+
+Every figure below names the run that made it and says whether it comes from the transistors with the extracted sub-block (the drawn 8 x 8 sub-block from its extracted netlist, the periphery from its schematic), from a schematic, or from the read model. Limits are the specification's. The sign-off run is `signoff run signoff/raven_quad.toml` inside `.ci/run` on a clean clone of commit CI_COMMIT at the five corners of the locked limits: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf (1.98 V, -40 C) and fs (1.62 V, 125 C), where sf is fast NMOS with slow PMOS.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - pin
+     - direction
+     - function
+   * - CLK
+     - in
+     - the rising edge samples CEN, WEN, A and D and starts the access; precharge is restored while CLK is low
+   * - CEN
+     - in
+     - chip enable, active low, sampled at CLK rise
+   * - WEN
+     - in
+     - write enable, active low, sampled at CLK rise
+   * - A[4:0]
+     - in
+     - word address; A[4:3] select the sub-block, A[2:0] the row
+   * - D[7:0]
+     - in
+     - write data, sampled at CLK rise
+   * - Q[7:0]
+     - out
+     - read data, valid at the access time after CLK rise and held until the next read; a write leaves Q unchanged. Q is unknown until a word has been read
+   * - TRIM[2:0]
+     - in
+     - static sense-enable delay code, 0 the shortest; tie to the production code below
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+
+Operation
+---------
+
+A read takes A and WEN high at the rising edge with CEN low. Only the selected sub-block's precharge is released, then its wordline and its dummy wordline rise together. The read cells discharge one line of each bitline pair into the shared sense lines through the read mux, while the eight replica cells discharge the replica bitline. A detector on the replica line starts the trimmed delay stage, which raises SAE. SAE isolates the mux, fires the eight sense latches and drops the wordline, and the output latches drive Q. CLK falling resets SAE and the sense latches and starts the precharge.
+
+A write takes WEN low. The write drivers drive the registered data through the write mux of the selected sub-block while its wordline is high, until CLK falls. Q keeps the last read data.
+
+Standby is CEN high with CLK stopped low. Nothing is biased between accesses, so the macro draws only leakage in standby and the first access needs no wake-up beyond the input setup time. SAE fires once an access however long CLK stays high, and nothing in the array floats while CLK is high, so CLK can be slowed or stopped high.
+
+Timing
+------
+
+Inputs are driven through 50 ohm with 50 ps edges, with 20 fF on each output. The pattern bench runs every access at the least times below at all five corners and at the crossings of the supply and temperature ranges (README, crossings).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - parameter
+     - value
+     - basis
+   * - CLK high, least
+     - 5.0 ns
+     - slowest read to the output latch, 3.98 ns at ss (pattern, extracted)
+   * - CLK high, most
+     - none
+     - clkhigh: a read, a write and a read back with 1 us of CLK high, 0 errors and one SAE pulse a read at every corner (extracted)
+   * - CLK low, least
+     - 3.0 ns
+     - bitline and sense-line precharge after a write, ahead of a read of opposite data
+   * - least cycle
+     - 8.0 ns
+     - CLK high plus CLK low
+   * - setup of CEN, WEN, A, D to CLK rise
+     - 3.0 ns
+     - the pattern bench changes inputs at the falling edge
+   * - hold of CEN, WEN, A, D after CLK rise
+     - 0.3 ns
+     - holdwake: a read with CEN rising 0.3 ns after the edge moves SAE by 0.043 trim step at ss, 1.62 V, 125 C (extracted)
+   * - t_wake, CEN fall to CLK rise after a deselected cycle or standby
+     - 3.0 ns
+     - holdwake: the first read after standby moves SAE by 0.070 trim step (extracted); equal to the setup time
+   * - access time, CLK rise to Q, 20 fF
+     - 3.98 ns worst
+     - at most 6 ns (specification); per corner below
+
+Trim
+----
+
+TRIM sets the delay from the replica trip to SAE in binary-weighted steps of 80 ps at tt (121.5 ps at ss, 1.62 V, 125 C), about 19 mV of split a step. The production code is picked once per process at 1.8 V and 27 C and held over supply and temperature. `make trim` runs the trim bench at each process: the whole macro with the pattern stimulus in one ngspice run, the code stepped from 0 with alterparam and reset until every bit reads with zero errors and at least 100 mV of split. It adds one step and writes trim/codes.spice and trim/record.csv. It writes nothing when a process has no passing code or its pick would exceed 7.
+
+.. list-table:: Production codes (make trim, build/trim, extracted)
+   :header-rows: 1
+
+   * - process
+     - first passing code
+     - errors
+     - split at that code, smallest / largest (mV)
+     - production code
+   * - tt
+     - 0
+     - 0
+     - 120.3 / 130.1
+     - 1
+   * - ss
+     - 0
+     - 0
+     - 116.4 / 129.8
+     - 1
+   * - ff
+     - 0
+     - 0
+     - 118.6 / 132.0
+     - 1
+   * - sf
+     - 0
+     - 0
+     - 130.6 / 147.6
+     - 1
+   * - fs
+     - 0
+     - 0
+     - 112.7 / 120.5
+     - 1
+
+Code 0 already passes at every process, so every process takes code 1. The split rises by 19 to 22 mV a code at every process (readrun, make tracking):
+
+.. image:: split_code.png
+
+Electrical characteristics
+--------------------------
+
+UNTRIMMED_NOTE
+
+ELECTRICAL_TABLE
+
+A read of bit 0 at tt, code 1 (the model bench's transistor read, extracted): the wordline rises about 1 ns after CLK, the sense line falls by about 140 mV, and SAE fires about 0.8 ns after the wordline.
+
+.. image:: read_waveforms.png
+
+Read model and failure probability
+----------------------------------
+
+MODEL_SECTION
+
+Self-test controller rq_bist
+----------------------------
+
+BIST_SECTION
+
+Area and layout
+---------------
+
+The sub-block is drawn under the kit's logic rules (layout/rq_subblock.py) and is clean in the kit's KLayout DRC deck and Magic's full rules, with an LVS match of 489 devices (`signoff run signoff/rq_subblock.toml`). It measures 52.61 x 23.26 um (1223.7 um2), of which the 64 data cells fill 73 %. The bitcell measures 5.42 x 2.58 um. The periphery is not drawn, so the macro's area is not given.
+
+.. image:: rq_subblock_layout.png
+
+Open items
+----------
+
+OPEN_ITEMS
