@@ -143,12 +143,70 @@ A read of bit 0 at tt, code 1 (the model bench's transistor read, extracted): th
 Read model and failure probability
 ----------------------------------
 
-MODEL_SECTION
+The read model (model/, a Python model, not a circuit simulation) takes the split as the cell's read current times the development time over the sense-node capacitance, split = I_cell t_dev / C_sense. t_dev runs from the point where the cell current reaches half its value to SAE at the applied code, less the lag of the shared sense line behind the local bitline through the read mux. A bit fails when its split falls short of the sense amplifier's offset; the split's spread comes from the cell-current and wordline-to-SAE sigmas of make mismatch (doc/mismatch.csv), the offset's from the offset deck under the 30 sign-off seeds. A read fails when any of its 8 bits does, the macro when any of its 256 cells does.
+
+The model bench takes the inputs at each corner from block runs with ideal control edges on the extracted sub-block and compares the model with the smallest split of a transistor read through the real clock generator, block select and precharge (CI run CI_COMMIT, extracted sub-block):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - I_cell (uA)
+     - C_sense (fF)
+     - replica trip (ps)
+     - WL to SAE (ps)
+     - t_dev (ps)
+     - model split (mV)
+     - transistor split (mV)
+     - error (%)
+MODEL_ROWS
+
+The specification allows 15 %. `make sweeps` gives the model's failure probability against code, supply and temperature at every process (doc/model_sweeps.csv, from the model with block runs of build/sweeps on the extracted sub-block). At the production code 1 the smallest model split over 1.62 to 1.98 V and -40 to 125 C is 105.0 mV (fs, 1.62 V, 125 C), and the largest failure probability of a macro read (any of the 256 cells) is 10^-47.7 (ss, 1.62 V, 125 C). At code 0 it would be 10^-39.0 at the same point. The offset sigma (5.2 to 5.7 mV) and the split's sampled sigma (1.6 to 4.6 mV, make mismatch) are small against a split of 100 mV or more, so the probability is set by the tail of a normal distribution far beyond any sampled case; it says that the split, not mismatch, limits the read.
+
+.. image:: model_failure.png
+
 
 Self-test controller rq_bist
 ----------------------------
 
-BIST_SECTION
+rtl/rq_bist.sv is a synthesisable self-test controller for the chip's logic to place beside the macro. It drives CLK-synchronous CEN, WEN, A and D from registers on the rising edge, so the macro samples them one cycle later, and compares Q on the edge after the read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - port
+     - direction
+     - function
+   * - clk
+     - in
+     - the macro's CLK
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - start
+     - in
+     - starts a run when sampled high while not busy
+   * - q[7:0]
+     - in
+     - the macro's Q
+   * - cen, wen, a[4:0], d[7:0]
+     - out
+     - to the macro's pins
+   * - busy, done
+     - out
+     - a run is going on, the last run has finished
+   * - pass
+     - out
+     - the last run found no wrong bit
+   * - fail_addr[4:0], fail_bits[7:0]
+     - out
+     - the first failing word and its wrong bits (read xor expected)
+
+A run takes 219 cycles (1.752 us at 8 ns): the checkerboard and its inverse, each written to all 32 words and read back, a different value in every word so that aliased rows fail, and in each sub-block a write followed at once by a read of opposite data on the same bitlines, in both polarities. It tests at the applied trim code and does not search the trim.
+
+Its bench (Icarus, against a behavioural macro) passes a good macro and reports the expected first address and bits for eight defective ones, with 0 failures; the reset test finds no unknown or floating output (logic and reset rows). The stock OpenROAD flow on sky130hd (flow/run.sh, slow and fast corners, 5 % derate, 8.0 ns clock with 5.0 ns high, the macro's setup, hold and access on the pins) gives FLOW_CELLS, no route or antenna violation, a worst setup slack of FLOW_SETUP ns and a worst hold slack of FLOW_HOLD ns (CI run CI_COMMIT).
+
 
 Area and layout
 ---------------

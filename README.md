@@ -1,6 +1,6 @@
 # Raven-Quad
 
-Raven-Quad is a synchronous single-port SRAM hard macro of 32 words by 8 bits on SKY130, for handheld processor chips. It is built by array partitioning: the 256 cells form four 8x8 sub-blocks, each row one word and each sub-block with its own local bitlines, precharge and replica column. Two address bits select the sub-block and three its row, so an access moves one wordline of eight cells and the eight bitline pairs of one sub-block. Sense enable is self-timed: a replica column in each sub-block, whose eight replica cells sit on a dummy wordline loaded like a read wordline, trips a detector, and a delay stage whose ramp is discharged by copies of a read cell adds a 3-bit binary-weighted trim set on pins. The macro is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 under `$PDK_ROOT`; the sub-block is drawn (layout/) and simulated from its extracted netlist in every macro bench, and the periphery is simulated as its schematic.
+Raven-Quad is a synchronous single-port SRAM hard macro of 32 words by 8 bits on SKY130, for handheld processor chips. It is built by array partitioning: the 256 cells form four 8x8 sub-blocks, each row one word and each sub-block with its own local bitlines, precharge and replica column. Two address bits select the sub-block and three its row, so an access moves one wordline of eight cells and the eight bitline pairs of one sub-block. Sense enable is self-timed: a replica column in each sub-block, whose eight replica cells sit on a dummy wordline loaded like a read wordline, trips a detector, and a delay stage whose ramp is discharged by copies of a read cell adds a 3-bit binary-weighted trim set on pins. The macro is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 under `$PDK_ROOT`; the sub-block is drawn (layout/) and simulated from its extracted netlist in every macro bench, and the periphery is simulated as its schematic. A production-trim target picks the trim code of each process, a Python model of the read (model/) carries the failure-probability sweeps, a self-test controller (rtl/rq_bist.sv) writes and reads the macro through its pins and goes through the stock OpenROAD flow, and doc/datasheet.rst is the macro's datasheet.
 
 ## Block diagram
 
@@ -36,7 +36,7 @@ Raven-Quad is a synchronous single-port SRAM hard macro of 32 words by 8 bits on
 
 Every figure below names the run that made it. "Extracted" means that the sub-block is simulated from the netlist extracted from its drawn layout, with the periphery on its schematic. The limits are the specification's.
 
-The table comes from `signoff run signoff/raven_quad.toml` and `signoff run signoff/rq_subblock.toml` inside `.ci/run` on a clean clone of commit d2d5a71, at the five corners of the locked limits (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.98 V -40 C, fs 1.62 V 125 C), with the extracted sub-block and the production codes of trim/codes.spice (code 1 at every process). "Worst" is the worst corner.
+The table comes from `signoff run signoff/raven_quad.toml` and `signoff run signoff/rq_subblock.toml` inside `.ci/run` on a clean clone of commit CI_COMMIT, at the five corners of the locked limits (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.98 V -40 C, fs 1.62 V 125 C), with the extracted sub-block and the production codes of trim/codes.spice (code 1 at every process). "Worst" is the worst corner.
 
 | row | limit | tt | ss | ff | sf | fs | worst | status |
 |---|---|---|---|---|---|---|---|---|
@@ -51,8 +51,13 @@ The table comes from `signoff run signoff/raven_quad.toml` and `signoff run sign
 | read energy against all sub-blocks enabled, stretch (energy) | at most 65 % | 54.6 | | | | | 54.6 % | met |
 | retention at 1.2 V, 125 C, stretch (retention) | 0 errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | drawn sub-block alone, extracted, three patterns (subblock) | 0 errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| model split against transistors (model) | at most 15 % | | | | | | | not built |
-| self-test bench, reset test and flow (logic, reset, flow) | | | | | | | | not built |
+| model split against the transistors (model) | at most 15 % | MODEL_TT | MODEL_SS | MODEL_FF | MODEL_SF | MODEL_FS | MODEL_WORST % | met |
+| self-test bench failures, no corner (logic) | 0 | 0 | | | | | 0 | met |
+| outputs unknown after reset, no corner (reset) | 0 | 0 | | | | | 0 | met |
+| route and antenna violations, rq_bist (flow) | 0 | 0 | | | | | 0 | met |
+| setup slack, slow and fast corners (flow) | at least 0 | FLOW_SETUP | | | | | FLOW_SETUP ns | met |
+| hold slack, slow and fast corners (flow) | at least 0 | FLOW_HOLD | | | | | FLOW_HOLD ns | met |
+| derate in the flow's timing (flow) | at least 5 % | 5 | | | | | 5 % | met |
 
 The project's own rows, from the same run:
 
@@ -66,7 +71,7 @@ The project's own rows, from the same run:
 | wake_sae_shift (holdwake) | at most 0.25 trim step | 0.070 step (8.7 ps of 123.8 ps) | ss, 1.62 V, 125 C |
 | holdwake_errors (holdwake) | 0 | 0 | ss, 1.62 V, 125 C |
 
-The pattern bench writes and reads the checkerboard (even words 0x55, odd words 0xAA), its inverse, and a pass with a different value in every word, and it checks a read of opposite data right after a write in each sub-block. A read takes 4.78 pJ, against 8.75 pJ for the same macro with every sub-block enabled (energy at tt). The smallest split, 88.1 mV at fs, is the production code's: code 1 is what the rule gives at 1.8 V, 27 C (trim codes below). The leakage and retention benches start from the checkerboard in every cell and write one word before the hold (doc/design_notes.rst); with 32 writes, on commit 153f61a, leakage read 1.54 uA. Open items and parts not yet built are listed in signoff/pending with their reasons and figures.
+The pattern bench writes and reads the checkerboard (even words 0x55, odd words 0xAA), its inverse, and a pass with a different value in every word, and it checks a read of opposite data right after a write in each sub-block. A read takes 4.78 pJ, against 8.75 pJ for the same macro with every sub-block enabled (energy at tt). The smallest split, 88.1 mV at fs, is the production code's: code 1 is what the rule gives at 1.8 V, 27 C (trim codes below). The leakage and retention benches start from the checkerboard in every cell and write one word before the hold (doc/design_notes.rst); with 32 writes, on commit 153f61a, leakage read 1.54 uA. FAULTS_TEXT Open items are listed in signoff/pending with their reasons and figures.
 
 ## Interface timing
 
@@ -85,9 +90,9 @@ The holdwake bench (one sub-block with the real registers, clock generator, bloc
 
 ## Trim codes
 
-Each process takes its trim code by the production rule at 1.8 V and 27 C: the smallest code at which the whole macro reads every bit with at least 100 mV of split, plus one step. `make codes CODE=0` runs the pattern bench at code 0 for every process (build/codes/code0, extracted sub-block):
+Each process takes its trim code by the production rule at 1.8 V and 27 C: the smallest code at which the whole macro reads every bit with zero errors and at least 100 mV of split, plus one step. `make trim` runs the trim bench (`python3 -m rqmeasure.trim bench`) at each process: one ngspice process in pipe mode holds the whole macro with the pattern stimulus and the extracted sub-block, and the code is stepped from 0 with alterparam and reset until a code passes, so the netlist is read once. The selection adds the step and writes trim/codes.spice and trim/record.csv, both generated; it writes nothing when a process has no passing code, when a pick would exceed 7, or when a run failed or its record is garbled (tests/test_trim.py). The run that chose the committed codes is build/trim:
 
-| process | errors | split, smallest (mV) | split, largest (mV) | access (ns) | code |
+| process | code 0: errors | split, smallest (mV) | split, largest (mV) | access (ns) | production code |
 |---|---|---|---|---|---|
 | tt | 0 | 120.3 | 130.1 | 2.57 | 1 |
 | ss | 0 | 116.4 | 129.8 | 3.06 | 1 |
@@ -95,7 +100,11 @@ Each process takes its trim code by the production rule at 1.8 V and 27 C: the s
 | sf | 0 | 130.6 | 147.6 | 2.67 | 1 |
 | fs | 0 | 112.7 | 120.5 | 2.56 | 1 |
 
-Code 0 passes at every process, so every process takes code 1, and trim/codes.spice holds these codes, written by hand from this record until the production trim target writes it. That code 0 already passes means the trim range starts too high: the rule cannot find the 100 mV point from below. This is listed in signoff/pending.
+Code 0 passes at every process, so every process takes code 1, the code that the earlier pick by hand from `make codes CODE=0` gave. That code 0 already passes means the trim range starts too high: the rule cannot find the 100 mV point from below. This is listed in signoff/pending.
+
+The untrimmed figures use code 4. The pattern bench at code 4 at each corner (`signoff sim signoff/raven_quad.toml pattern_code --at code=4`, build/untrimmed, extracted sub-block) beside the trimmed figures of the CI run (code 1):
+
+UNTRIMMED_TABLE
 
 ## Tracking over supply and temperature
 
@@ -139,6 +148,39 @@ The smallest split of the pattern bench lies 11 to 18 mV below the readpath figu
 | fs | 21.1 / 0.51 | 995.0 / 13.0 | 100.7 / 1.6 | 98.1 | 0 |
 
 The split is the smaller of the eight bits of a read. cellrun gives the cell current alone (tt 40.2 / 0.51 uA, fs 21.6 / 0.30 uA) and the replica trip (tt 79.2 / 0.33 ps).
+
+## Read model
+
+model/ is a Python model of the read (model/split.py). The selected cell discharges its side of the sense line with its read current from the time the wordline turns it on until SAE, so the split is I_cell t_dev / C_sense. The development time t_dev runs from the point where the cell current reaches half its value to SAE, at the applied code, less the lag of the shared sense line behind the local bitline through the read mux. A bit is read wrong when its split falls short of the sense amplifier's offset. Split and offset are taken as normal: the split's sigma comes from the cell-current sigma and the wordline-to-SAE sigma of make mismatch, the offset sigma from the offset bench's own deck under the 30 sign-off mismatch seeds. A read fails when any of its 8 bits does, the macro when any of its 256 cells does.
+
+The model bench (`python3 -m model.bench`, bench model) takes the model's inputs at each corner from block runs with ideal control edges (benches/model_blocks.spice: one extracted sub-block with real wordline drivers, timer and sense amplifier), and compares the model's split with the smallest of 16 bits of a short transistor read of one sub-block through the real registers, clock generator, block select and precharge (benches/model_read.spice, two reads at the production code). A fault in the control path therefore moves the transistors and leaves the model where it was. Figures of the CI run (CI_COMMIT, extracted sub-block):
+
+MODEL_TABLE
+
+`make sweeps` runs the block runs and the offset deck at codes 0 and 7 over 1.62, 1.8 and 1.98 V and -40, 27 and 125 C at every process (build/sweeps, 45 points) and writes the model's failure probability against code, supply and temperature into doc/model_sweeps.csv and doc/model_failure.png. These figures come from the model, not from transistor runs of each point.
+
+SWEEPS_TEXT
+
+![failure probability](doc/model_failure.png)
+
+## Self-test controller
+
+rtl/rq_bist.sv is a synthesisable self-test controller that drives the macro's pins. After reset and a start request it runs 216 commands at the applied trim code and reports done, pass, the first failing address and that word's failing bits (read xor expected). It does not search the trim, because it cannot see the split that the trim rule needs.
+
+| phase | commands |
+|---|---|
+| checkerboard | write words 0 to 31 (even 0x55, odd 0xAA), read 0 to 31 |
+| inverse | the same with 0xAA and 0x55 |
+| a different value in every word | word w holds {~w[2:0], w[4:0]}, write all, read all; an ignored address bit aliases two rows and fails |
+| write then opposite read, each sub-block | write word 8b with 0xFF, word 8b+1 with 0x00, read word 8b at once; then the same with the data inverted |
+
+rq_bist launches CEN, WEN, A and D on one rising edge, the macro samples them on the next, and the read data is compared on the edge after, while the macro holds Q. From start to done takes 219 cycles, 1.752 us at the least cycle of 8 ns.
+
+The logic bench (benches/logic/rq_bist_tb.sv, Icarus, against the behavioural macro rtl/raven_quad_model.sv, whose words and Q are unknown until written and read) runs rq_bist against a good macro and eight defective ones: a stuck bit caught in the checkerboard pass and one caught only in the inverse, address bit 1 or 4 ignored, a dead word, a wrong read after a write in sub-block 0 or 2, and written data leaking into the next read in sub-block 3. It checks pass, the reported address and bits, and every command the good macro sees, and prints logic.failures (0). The reset test (rq_bist_reset_tb.sv) checks every output for an unknown or floating bit while reset is applied with the clock stopped, for three clocked cycles in reset and eight after it, and prints reset.unknown_outputs (0).
+
+flow/run.sh takes rq_bist through the stock OpenROAD flow scripts on sky130hd with CORNERS slow fast (ss 100 C 1.60 V and ff -40 C 1.95 V Liberty), a 5 % derate (set_timing_derate -early 0.95 -late 1.05) and the macro's least cycle, 8.0 ns with 5.0 ns high. The SDC gives the macro's pins their setup (3.0 ns) and hold (0.3 ns) and the read data its worst access (4.0 ns). The figures are read from the flow's own reports: FLOW_TABLE
+
+The flow's step that redefines the clock after global routing drops the clock's waveform, so flow/config.mk sources the SDC again after global routing; the final SDC keeps the 5 ns high phase.
 
 ## Power
 
@@ -191,7 +233,7 @@ The drawn sub-block's configuration (DRC, LVS, extraction and the subblock bench
 
 ## Set-up
 
-The project needs ngspice, the sky130A kit under `$PDK_ROOT`, KLayout's Python module and `signoff`, the sign-off command installed on the machine (`signoff help`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list `signoff/pending`, which `make test` prints.
+The project needs ngspice, the sky130A kit under `$PDK_ROOT`, KLayout's Python module, Icarus Verilog (iverilog, vvp), the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys, matplotlib for the plots, and `signoff`, the sign-off command installed on the machine (`signoff help`). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on the pending list `signoff/pending`, which `make test` prints.
 
 Run the main job, the pattern bench at the typical corner:
 
@@ -201,7 +243,7 @@ Run the tests (the measurement unit tests, the check that generated netlists are
 
     make test
 
-`.ci/run` installs the system and Python packages that these commands use and then calls `make test`. The runs outside CI are `make codes CODE=K`, `make tracking`, `make -j 4 crossings`, `make mismatch`, `make powerblocks` and `make blockruns`.
+`.ci/run` installs the system and Python packages that these commands use and then calls `make test`. The runs outside CI are `make trim` (writes trim/codes.spice and trim/record.csv), `make sweeps` (doc/model_sweeps.csv and doc/model_failure.png), `make plots` (the datasheet's read and split plots, from a model run at tt and the runs of `make tracking`), `make codes CODE=K`, `make tracking`, `make -j 4 crossings`, `make mismatch`, `make powerblocks` and `make blockruns`.
 
 ## Layout of the repository
 
@@ -209,9 +251,12 @@ Run the tests (the measurement unit tests, the check that generated netlists are
 |---|---|
 | cells/ | one subcircuit per block; `rq_subblock.spice` is written by `gen_subblock.py` and `raven_quad.spice` (with the split-supply, all-blocks and one-sub-block variants in benches/) by `gen_top.py` |
 | layout/ | `rq_subblock.py`, which draws the leaf cells and the sub-block, and `plot.py`, which draws the picture in doc/ |
-| benches/ | plain ngspice decks, one per row of the specification, the block runs and the slice benches; the stimulus files are written by `gen_pattern.py` |
-| trim/ | `codes.spice`, the trim code of each process |
-| rqmeasure/ | the Python measurements of the pattern, energy and mismatch runs |
+| benches/ | plain ngspice decks, one per row of the specification, the block runs, the slice benches and the model's two decks; the stimulus files are written by `gen_pattern.py`; `logic/` holds the self-test's benches |
+| trim/ | `codes.spice`, the trim code of each process, and `record.csv`, the figures of every code run; both written by `make trim` |
+| model/ | the read model (`split.py`), its bench (`bench.py`), the mismatch sigmas it reads (`mismatch.py`) and the sweeps (`sweeps.py`) |
+| rtl/ | the self-test controller `rq_bist.sv` and the behavioural macro `raven_quad_model.sv` of its bench |
+| flow/ | `run.sh`, which takes rq_bist through the stock OpenROAD flow, with its configuration, SDC and per-corner report |
+| rqmeasure/ | the Python measurements of the pattern, energy and mismatch runs, the trim bench and selection, the logic benches' runner and the flow's report parser |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
-| tests/ | unit tests and planted faults (`faults/`) |
-| doc/ | the design review, the notes on design failures, the mismatch table and the layout picture |
+| tests/ | unit tests, planted faults (`faults/`), own test inputs (`cases/`) and files copied from flow runs (`fixtures/`) |
+| doc/ | the datasheet, the design review, the notes on design failures, the mismatch table, the model's sweeps, the plots and their generator `plots.py`, and the layout picture |
