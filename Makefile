@@ -6,9 +6,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff sf fs
 JOBS ?= 6
-# macro runs hold about 2.8 GB each: six at once fit in 24 GB. The other configurations hold
-# no macro run (the drawn sub-block with its periphery, about 1.5 GB) and run beside the macro's.
-SIGNOFF_JOBS ?= 6
+# macro runs hold about 2.8 GB each: seven at once with the other configuration's slice run
+# (the drawn sub-block with its periphery, about 1.5 GB) peak near 21.4 GB of the 23.5 GB.
+# The other configurations hold no macro run and run beside the macro's on one core.
+SIGNOFF_JOBS ?= 7
 SIGNOFF_SIDE_JOBS ?= 1
 comma := ,
 space := $(empty) $(empty)

@@ -3,7 +3,7 @@ Raven-Quad 32 x 8 SRAM macro
 
 Raven-Quad is a synchronous single-port SRAM of 32 words by 8 bits on SKY130, for handheld processor chips. It works from 1.62 to 1.98 V and from -40 to 125 C. The 256 cells form four sub-blocks of 8 x 8, each with its own bitlines, precharge and replica column; A[4:3] select the sub-block and A[2:0] its row, so an access moves one wordline of eight cells and eight bitline pairs. Sense enable is self-timed by the replica column of the selected sub-block and a delay stage with a 3-bit trim on pins, set once in production.
 
-Every figure below names the run that made it and says whether it comes from the transistors with the extracted sub-block (the drawn 8 x 8 sub-block from its extracted netlist, the periphery from its schematic), from a schematic, or from the read model. Limits are the specification's. The sign-off run is `signoff run signoff/raven_quad.toml` inside `.ci/run` on a clean clone of commit CI_COMMIT at the five corners of the locked limits: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf (1.98 V, -40 C) and fs (1.62 V, 125 C), where sf is fast NMOS with slow PMOS.
+Every figure below names the run that made it and says whether it comes from the transistors with the extracted sub-block (the drawn 8 x 8 sub-block from its extracted netlist, the periphery from its schematic), from a schematic, or from the read model. Limits are the specification's. The sign-off run is `signoff run signoff/raven_quad.toml` inside `.ci/run` on a clean clone of commit eb4f6fa at the five corners of the locked limits: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf (1.98 V, -40 C) and fs (1.62 V, 125 C), where sf is fast NMOS with slow PMOS.
 
 Pins
 ----
@@ -132,9 +132,91 @@ Code 0 already passes at every process, so every process takes code 1. The split
 Electrical characteristics
 --------------------------
 
-UNTRIMMED_NOTE
+Figures at the five corners, with the production code 1 (trimmed) and, where the specification asks for it, code 4 (untrimmed) beside it. The trimmed figures are the CI run's (eb4f6fa); the untrimmed ones come from the pattern bench at code 4 at each corner (build/untrimmed). Both are transistor runs of the whole macro with the extracted sub-block, 20 fF on each output.
 
-ELECTRICAL_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 12 16
+
+   * - parameter (bench)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - limit
+   * - errors, 256 bits, three patterns, code 1 / code 4 (pattern)
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0
+   * - access time, CLK to Q, code 1 / code 4 (ns)
+     - 2.66 / 2.89
+     - 3.98 / 4.27
+     - 2.07 / 2.26
+     - 2.19 / 2.35
+     - 3.33 / 3.61
+     - at most 6
+   * - split at SAE, smallest, code 1 / code 4 (mV)
+     - 132.1 / 172.3
+     - 141.3 / 189.8
+     - 116.7 / 151.0
+     - 180.6 / 229.9
+     - 88.1 / 119.8
+     - at least 80
+   * - split at SAE, largest, code 1 / code 4 (mV)
+     - 154.3 / 213.8
+     - 166.7 / 229.4
+     - 135.2 / 188.7
+     - 199.3 / 271.8
+     - 105.7 / 147.6
+     - at most 300
+   * - read SNM at 1.62 V, worse of -40 and 125 C, bitcell schematic (snm, mV)
+     - 467.5
+     - 480.8
+     - 451.7
+     - 419.4
+     - 505.3
+     - at least 130
+   * - sense-amplifier offset sigma, 30 seeds, amplifier schematic (offset, mV)
+     - 5.62
+     -
+     -
+     -
+     -
+     - at most 12
+   * - power, 50 MHz, alternating write and read (power, uW)
+     - 189.3
+     -
+     -
+     -
+     -
+     - at most 200
+   * - standby leakage, 1.98 V, 125 C, CLK stopped (leakage, uA)
+     - 
+     - 
+     - 1.33
+     -
+     -
+     - at most 25
+   * - read energy, and against all four sub-blocks enabled (energy)
+     - 4.78 pJ, 54.6 %
+     -
+     -
+     -
+     -
+     - at most 65 %, stretch
+   * - retention, checkerboard held at 1.2 V, 125 C (retention, errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0, stretch
+
+The split trims by about 19 mV a code: at code 4 it would sit 32 to 51 mV higher and the access would be 0.16 to 0.29 ns longer. The specification's supply and temperature ranges are also covered at their crossings (ss, ff and sf at 1.62 V, 125 C and fs at 1.62 V, -40 C): 0 errors, access at most 3.94 ns, split 94.1 to 151.2 mV (make crossings, README).
 
 A read of bit 0 at tt, code 1 (the model bench's transistor read, extracted): the wordline rises about 1 ns after CLK, the sense line falls by about 140 mV, and SAE fires about 0.8 ns after the wordline.
 
@@ -145,7 +227,7 @@ Read model and failure probability
 
 The read model (model/, a Python model, not a circuit simulation) takes the split as the cell's read current times the development time over the sense-node capacitance, split = I_cell t_dev / C_sense. t_dev runs from the point where the cell current reaches half its value to SAE at the applied code, less the lag of the shared sense line behind the local bitline through the read mux. A bit fails when its split falls short of the sense amplifier's offset; the split's spread comes from the cell-current and wordline-to-SAE sigmas of make mismatch (doc/mismatch.csv), the offset's from the offset deck under the 30 sign-off seeds. A read fails when any of its 8 bits does, the macro when any of its 256 cells does.
 
-The model bench takes the inputs at each corner from block runs with ideal control edges on the extracted sub-block and compares the model with the smallest split of a transistor read through the real clock generator, block select and precharge (CI run CI_COMMIT, extracted sub-block):
+The model bench takes the inputs at each corner from block runs with ideal control edges on the extracted sub-block and compares the model with the smallest split of a transistor read through the real clock generator, block select and precharge (CI run eb4f6fa, extracted sub-block):
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +241,51 @@ The model bench takes the inputs at each corner from block runs with ideal contr
      - model split (mV)
      - transistor split (mV)
      - error (%)
-MODEL_ROWS
+   * - tt
+     - 38.3
+     - 157.0
+     - 159.2
+     - 788.6
+     - 597.8
+     - 145.7
+     - 142.6
+     - 2.12
+   * - ss
+     - 31.8
+     - 159.4
+     - 218.8
+     - 1101.1
+     - 863.4
+     - 172.1
+     - 156.3
+     - 10.11
+   * - ff
+     - 41.9
+     - 157.5
+     - 133.7
+     - 638.7
+     - 452.9
+     - 120.5
+     - 128.6
+     - 6.23
+   * - sf
+     - 64.7
+     - 157.9
+     - 108.3
+     - 624.5
+     - 449.9
+     - 184.2
+     - 184.2
+     - 0.02
+   * - fs
+     - 20.9
+     - 156.6
+     - 223.4
+     - 1003.8
+     - 788.5
+     - 105.4
+     - 101.3
+     - 4.13
 
 The specification allows 15 %. `make sweeps` gives the model's failure probability against code, supply and temperature at every process (doc/model_sweeps.csv, from the model with block runs of build/sweeps on the extracted sub-block). At the production code 1 the smallest model split over 1.62 to 1.98 V and -40 to 125 C is 105.0 mV (fs, 1.62 V, 125 C), and the largest failure probability of a macro read (any of the 256 cells) is 10^-47.7 (ss, 1.62 V, 125 C). At code 0 it would be 10^-39.0 at the same point. The offset sigma (5.2 to 5.7 mV) and the split's sampled sigma (1.6 to 4.6 mV, make mismatch) are small against a split of 100 mV or more, so the probability is set by the tail of a normal distribution far beyond any sampled case; it says that the split, not mismatch, limits the read.
 
@@ -205,7 +331,7 @@ rtl/rq_bist.sv is a synthesisable self-test controller for the chip's logic to p
 
 A run takes 219 cycles (1.752 us at 8 ns): the checkerboard and its inverse, each written to all 32 words and read back, a different value in every word so that aliased rows fail, and in each sub-block a write followed at once by a read of opposite data on the same bitlines, in both polarities. It tests at the applied trim code and does not search the trim.
 
-Its bench (Icarus, against a behavioural macro) passes a good macro and reports the expected first address and bits for eight defective ones, with 0 failures; the reset test finds no unknown or floating output (logic and reset rows). The stock OpenROAD flow on sky130hd (flow/run.sh, slow and fast corners, 5 % derate, 8.0 ns clock with 5.0 ns high, the macro's setup, hold and access on the pins) gives FLOW_CELLS, no route or antenna violation, a worst setup slack of FLOW_SETUP ns and a worst hold slack of FLOW_HOLD ns (CI run CI_COMMIT).
+Its bench (Icarus, against a behavioural macro) passes a good macro and reports the expected first address and bits for eight defective ones, with 0 failures; the reset test finds no unknown or floating output (logic and reset rows). The stock OpenROAD flow on sky130hd (flow/run.sh, slow and fast corners, 5 % derate, 8.0 ns clock with 5.0 ns high, the macro's setup, hold and access on the pins) gives 383 cells (3224 um2, 96 of them taps) on an 88 x 88 um die, no route or antenna violation, a worst setup slack of 1.40 ns and a worst hold slack of 0.115 ns (CI run eb4f6fa).
 
 
 Area and layout
@@ -218,4 +344,21 @@ The sub-block is drawn under the kit's logic rules (layout/rq_subblock.py) and i
 Open items
 ----------
 
-OPEN_ITEMS
+Every binding row of the specification is met at every corner in the CI run. These design aims of the project are not yet met, and signoff/pending lists them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - item
+     - best figure
+   * - power budget
+     - 189.3 uW at tt (extracted), within the 200 uW limit but above the 180 uW design target; the clock generator, block select and array are above their shares
+   * - trim range
+     - code 0 already reads 112.7 to 130.6 mV at 1.8 V, 27 C at every process (make trim), so the rule sees the 100 mV point only from above and every process takes code 1
+   * - tracking
+     - at a fixed code the split stays within 0.78 to 1.20 of its 1.8 V, 27 C value over supply and temperature (make tracking); worst 22.3 % low at fs, 1.62 V, 125 C, against a 20 % aim
+   * - split agreement
+     - the pattern bench's smallest split lies 11 to 18 mV below the read-path bench's at the crossings (make crossings), partly from the pattern bench's coarser time step at sense enable
+
+No row is out of reach.

@@ -143,7 +143,7 @@ With six macro runs at once (the most that fit in 24 GB), the five corner patter
 The first read model overstated the split by 38 %
 -------------------------------------------------
 
-The first model took the cell current with its bitline held at the supply and the development time from the wordline's 50 % point to SAE. At tt it gave 197.4 mV against 142.6 mV from the transistor read (model bench, build/runs/model, extracted sub-block, code 1), 38.4 % high. The access device barely conducts at half the wordline swing, and the shared sense line follows the bitline through the read mux. The development time now starts where the cell current reaches half its value and loses the sense line's lag, the intercept of its ramp under a test current (86 ps at tt). That gave 149.5 mV (4.8 %), but 14.8 % at ss, 1.62 V, -40 C (179.5 against 156.3 mV). The reference cell's bitline now follows the discharging bitline of the read, and its current is taken halfway through the development, so the current falls with the bitline as the read cell's does. The model then lies within 0.0 to 9.7 % of the transistors at the five corners (worst ss, 171.4 against 156.3 mV).
+The first model took the cell current with its bitline held at the supply and the development time from the wordline's 50 % point to SAE. At tt it gave 197.4 mV against 142.6 mV from the transistor read (model bench, build/runs/model, extracted sub-block, code 1), 38.4 % high. The access device barely conducts at half the wordline swing, and the shared sense line follows the bitline through the read mux. The development time now starts where the cell current reaches half its value and loses the sense line's lag, the intercept of its ramp under a test current (86 ps at tt). That gave 149.5 mV (4.8 %), but 14.8 % at ss, 1.62 V, -40 C (179.5 against 156.3 mV). The reference cell's bitline now follows the discharging bitline of the read, and its current is taken halfway through the development, so the current falls with the bitline as the read cell's does. The model then lies within 0.02 to 10.1 % of the transistors at the five corners (CI run, worst ss: 172.1 against 156.3 mV).
 
 The model's transistor read ended before the second read at ss
 --------------------------------------------------------------

@@ -111,7 +111,7 @@ The first landed design was reviewed by reading its netlists and benches, by blo
      - The dummy wordline led the read wordline by 82.6 ps at ff and 111.6 ps at tt (skew bench on the first-design block select), and readrun drove both from one ideal edge.
      - moderate
      - Each dummy block line carries seven wordline-driver inputs' worth of gate, and all eight replica cells sit on the dummy wordline, which then carries the sixteen access gates of a wordline. The read path is also simulated through the real registers, clock generator, block select and drivers (readpath, subblock).
-     - skew and readpath at every corner; subblock; readspread under mismatch (make mismatch). The pattern bench's smallest split still lies 11 to 18 mV below readpath's at the crossings (make crossings), listed in signoff/pending as split_agreement. The read model takes its inputs from block runs with ideal control edges, so that a fault in the control path moves the transistors and not the model, and agrees with a read through the real registers, clock generator, block select and drivers within 0.0 to 9.7 % (model_split at five corners).
+     - skew and readpath at every corner; subblock; readspread under mismatch (make mismatch). The pattern bench's smallest split still lies 11 to 18 mV below readpath's at the crossings (make crossings), listed in signoff/pending as split_agreement. The read model takes its inputs from block runs with ideal control edges, so that a fault in the control path moves the transistors and not the model, and agrees with a read through the real registers, clock generator, block select and drivers within 0.02 to 10.1 % (model_split at five corners).
    * - R3-6
      - t_wake was judged by the bias voltage and was 5.7 ns at ss, 1.62 V, 125 C against the 5.0 ns stated. Reproduced with timerrun on the first-design timer at ss: 266 ps late with 3 ns of lead, against a quarter step of 29 ps.
      - moderate

@@ -36,7 +36,7 @@ Raven-Quad is a synchronous single-port SRAM hard macro of 32 words by 8 bits on
 
 Every figure below names the run that made it. "Extracted" means that the sub-block is simulated from the netlist extracted from its drawn layout, with the periphery on its schematic. The limits are the specification's.
 
-The table comes from `signoff run signoff/raven_quad.toml` and `signoff run signoff/rq_subblock.toml` inside `.ci/run` on a clean clone of commit CI_COMMIT, at the five corners of the locked limits (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.98 V -40 C, fs 1.62 V 125 C), with the extracted sub-block and the production codes of trim/codes.spice (code 1 at every process). "Worst" is the worst corner.
+The table comes from `signoff run signoff/raven_quad.toml` and `signoff run signoff/rq_subblock.toml` inside `.ci/run` on a clean clone of commit eb4f6fa, at the five corners of the locked limits (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.98 V -40 C, fs 1.62 V 125 C), with the extracted sub-block and the production codes of trim/codes.spice (code 1 at every process). "Worst" is the worst corner. Both configurations end SIGNOFF PASS: every row of the specification is met at every corner, the faults fail their rows, and the drawn sub-block is clean in DRC and matches in LVS. Only a last line of SIGNOFF PASS from `signoff run` is signed off; signoff/pending still lists the project's own design aims that are not met, which are not rows of the specification.
 
 | row | limit | tt | ss | ff | sf | fs | worst | status |
 |---|---|---|---|---|---|---|---|---|
@@ -51,12 +51,12 @@ The table comes from `signoff run signoff/raven_quad.toml` and `signoff run sign
 | read energy against all sub-blocks enabled, stretch (energy) | at most 65 % | 54.6 | | | | | 54.6 % | met |
 | retention at 1.2 V, 125 C, stretch (retention) | 0 errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | drawn sub-block alone, extracted, three patterns (subblock) | 0 errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| model split against the transistors (model) | at most 15 % | MODEL_TT | MODEL_SS | MODEL_FF | MODEL_SF | MODEL_FS | MODEL_WORST % | met |
+| model split against the transistors (model) | at most 15 % | 2.12 | 10.11 | 6.23 | 0.02 | 4.13 | 10.11 % | met |
 | self-test bench failures, no corner (logic) | 0 | 0 | | | | | 0 | met |
 | outputs unknown after reset, no corner (reset) | 0 | 0 | | | | | 0 | met |
 | route and antenna violations, rq_bist (flow) | 0 | 0 | | | | | 0 | met |
-| setup slack, slow and fast corners (flow) | at least 0 | FLOW_SETUP | | | | | FLOW_SETUP ns | met |
-| hold slack, slow and fast corners (flow) | at least 0 | FLOW_HOLD | | | | | FLOW_HOLD ns | met |
+| setup slack, slow and fast corners (flow) | at least 0 | 1.40 | | | | | 1.40 ns | met |
+| hold slack, slow and fast corners (flow) | at least 0 | 0.115 | | | | | 0.115 ns | met |
 | derate in the flow's timing (flow) | at least 5 % | 5 | | | | | 5 % | met |
 
 The project's own rows, from the same run:
@@ -71,7 +71,7 @@ The project's own rows, from the same run:
 | wake_sae_shift (holdwake) | at most 0.25 trim step | 0.070 step (8.7 ps of 123.8 ps) | ss, 1.62 V, 125 C |
 | holdwake_errors (holdwake) | 0 | 0 | ss, 1.62 V, 125 C |
 
-The pattern bench writes and reads the checkerboard (even words 0x55, odd words 0xAA), its inverse, and a pass with a different value in every word, and it checks a read of opposite data right after a write in each sub-block. A read takes 4.78 pJ, against 8.75 pJ for the same macro with every sub-block enabled (energy at tt). The smallest split, 88.1 mV at fs, is the production code's: code 1 is what the rule gives at 1.8 V, 27 C (trim codes below). The leakage and retention benches start from the checkerboard in every cell and write one word before the hold (doc/design_notes.rst); with 32 writes, on commit 153f61a, leakage read 1.54 uA. FAULTS_TEXT Open items are listed in signoff/pending with their reasons and figures.
+The pattern bench writes and reads the checkerboard (even words 0x55, odd words 0xAA), its inverse, and a pass with a different value in every word, and it checks a read of opposite data right after a write in each sub-block. A read takes 4.78 pJ, against 8.75 pJ for the same macro with every sub-block enabled (energy at tt). The smallest split, 88.1 mV at fs, is the production code's: code 1 is what the rule gives at 1.8 V, 27 C (trim codes below). The leakage and retention benches start from the checkerboard in every cell and write one word before the hold (doc/design_notes.rst); with 32 writes, on commit 153f61a, leakage read 1.54 uA. The three planted faults of this configuration each fail their row in the same run: the bitcell with its pull-down and access sizes swapped (read_snm), the precharge released late, overlapping the wordline (model_split), and the self-test comparing the inverse pass against the true pattern (logic_bench); the drawn sub-block with a missing contact fails lvs in signoff/rq_subblock.toml. Open items are listed in signoff/pending with their reasons and figures.
 
 ## Interface timing
 
@@ -104,7 +104,15 @@ Code 0 passes at every process, so every process takes code 1, the code that the
 
 The untrimmed figures use code 4. The pattern bench at code 4 at each corner (`signoff sim signoff/raven_quad.toml pattern_code --at code=4`, build/untrimmed, extracted sub-block) beside the trimmed figures of the CI run (code 1):
 
-UNTRIMMED_TABLE
+| corner | errors, code 1 / code 4 | access, code 1 / code 4 (ns) | split smallest, code 1 / code 4 (mV) | split largest, code 1 / code 4 (mV) |
+|---|---|---|---|---|
+| tt | 0 / 0 | 2.66 / 2.89 | 132.1 / 172.3 | 154.3 / 213.8 |
+| ss | 0 / 0 | 3.98 / 4.27 | 141.3 / 189.8 | 166.7 / 229.4 |
+| ff | 0 / 0 | 2.07 / 2.26 | 116.7 / 151.0 | 135.2 / 188.7 |
+| sf | 0 / 0 | 2.19 / 2.35 | 180.6 / 229.9 | 199.3 / 271.8 |
+| fs | 0 / 0 | 3.33 / 3.61 | 88.1 / 119.8 | 105.7 / 147.6 |
+
+Untrimmed, the split would sit 32 to 51 mV higher and the access 0.16 to 0.29 ns longer; both stay inside the specification's window at code 4 too.
 
 ## Tracking over supply and temperature
 
@@ -153,13 +161,21 @@ The split is the smaller of the eight bits of a read. cellrun gives the cell cur
 
 model/ is a Python model of the read (model/split.py). The selected cell discharges its side of the sense line with its read current from the time the wordline turns it on until SAE, so the split is I_cell t_dev / C_sense. The development time t_dev runs from the point where the cell current reaches half its value to SAE, at the applied code, less the lag of the shared sense line behind the local bitline through the read mux. A bit is read wrong when its split falls short of the sense amplifier's offset. Split and offset are taken as normal: the split's sigma comes from the cell-current sigma and the wordline-to-SAE sigma of make mismatch, the offset sigma from the offset bench's own deck under the 30 sign-off mismatch seeds. A read fails when any of its 8 bits does, the macro when any of its 256 cells does.
 
-The model bench (`python3 -m model.bench`, bench model) takes the model's inputs at each corner from block runs with ideal control edges (benches/model_blocks.spice: one extracted sub-block with real wordline drivers, timer and sense amplifier), and compares the model's split with the smallest of 16 bits of a short transistor read of one sub-block through the real registers, clock generator, block select and precharge (benches/model_read.spice, two reads at the production code). A fault in the control path therefore moves the transistors and leaves the model where it was. Figures of the CI run (CI_COMMIT, extracted sub-block):
+The model bench (`python3 -m model.bench`, bench model) takes the model's inputs at each corner from block runs with ideal control edges (benches/model_blocks.spice: one extracted sub-block with real wordline drivers, timer and sense amplifier), and compares the model's split with the smallest of 16 bits of a short transistor read of one sub-block through the real registers, clock generator, block select and precharge (benches/model_read.spice, two reads at the production code). A fault in the control path therefore moves the transistors and leaves the model where it was. Figures of the CI run (eb4f6fa, extracted sub-block):
 
-MODEL_TABLE
+| corner | I_cell (uA) | C_sense (fF) | replica trip (ps) | WL to SAE (ps) | t_dev (ps) | model split (mV) | transistor split (mV) | error |
+|---|---|---|---|---|---|---|---|---|
+| tt | 38.3 | 157.0 | 159.2 | 788.6 | 597.8 | 145.7 | 142.6 | 2.12 % |
+| ss | 31.8 | 159.4 | 218.8 | 1101.1 | 863.4 | 172.1 | 156.3 | 10.11 % |
+| ff | 41.9 | 157.5 | 133.7 | 638.7 | 452.9 | 120.5 | 128.6 | 6.23 % |
+| sf | 64.7 | 157.9 | 108.3 | 624.5 | 449.9 | 184.2 | 184.2 | 0.02 % |
+| fs | 20.9 | 156.6 | 223.4 | 1003.8 | 788.5 | 105.4 | 101.3 | 4.13 % |
+
+The model's worst error, 10.1 % at ss, 1.62 V, -40 C, is within the specification's 15 %. The block runs with ideal edges read 169 mV there against 156 mV through the real control path, so most of it is the control path's shorter wordline-to-SAE time and the read of all 16 bits, not the equation. The planted fault (tests/faults/precharge_late.patch: the block select's precharge-release drivers at minimum width with a 1 um channel, so the precharge overlaps the wordline) leaves the model's inputs where they were and drops the transistor read far below it, so model_split fails.
 
 `make sweeps` runs the block runs and the offset deck at codes 0 and 7 over 1.62, 1.8 and 1.98 V and -40, 27 and 125 C at every process (build/sweeps, 45 points) and writes the model's failure probability against code, supply and temperature into doc/model_sweeps.csv and doc/model_failure.png. These figures come from the model, not from transistor runs of each point.
 
-SWEEPS_TEXT
+At the production code 1 the smallest model split over the whole range is 105.0 mV (fs, 1.62 V, 125 C) and the largest failure probability of a macro read, any of its 256 cells, is 10^-47.7 (ss, 1.62 V, 125 C, where the wordline-to-SAE sigma is largest); at code 0 it would be 10^-39.0 there. The split's spread from mismatch (1.6 to 4.6 mV) and the offset sigma (5.2 to 5.7 mV) are small against a split of 100 mV or more, so the probability lies far out in a normal tail that no sampled run reaches; what it shows is that the split, not mismatch, limits the read. The model's split at fs, 1.62 V, 125 C (105.0 mV) lies above the pattern bench's 88.1 mV at the same point, by the model's error at fs and the gap that signoff/pending lists as split_agreement.
 
 ![failure probability](doc/model_failure.png)
 
@@ -178,7 +194,16 @@ rq_bist launches CEN, WEN, A and D on one rising edge, the macro samples them on
 
 The logic bench (benches/logic/rq_bist_tb.sv, Icarus, against the behavioural macro rtl/raven_quad_model.sv, whose words and Q are unknown until written and read) runs rq_bist against a good macro and eight defective ones: a stuck bit caught in the checkerboard pass and one caught only in the inverse, address bit 1 or 4 ignored, a dead word, a wrong read after a write in sub-block 0 or 2, and written data leaking into the next read in sub-block 3. It checks pass, the reported address and bits, and every command the good macro sees, and prints logic.failures (0). The reset test (rq_bist_reset_tb.sv) checks every output for an unknown or floating bit while reset is applied with the clock stopped, for three clocked cycles in reset and eight after it, and prints reset.unknown_outputs (0).
 
-flow/run.sh takes rq_bist through the stock OpenROAD flow scripts on sky130hd with CORNERS slow fast (ss 100 C 1.60 V and ff -40 C 1.95 V Liberty), a 5 % derate (set_timing_derate -early 0.95 -late 1.05) and the macro's least cycle, 8.0 ns with 5.0 ns high. The SDC gives the macro's pins their setup (3.0 ns) and hold (0.3 ns) and the read data its worst access (4.0 ns). The figures are read from the flow's own reports: FLOW_TABLE
+flow/run.sh takes rq_bist through the stock OpenROAD flow scripts on sky130hd with CORNERS slow fast (ss 100 C 1.60 V and ff -40 C 1.95 V Liberty), a 5 % derate (set_timing_derate -early 0.95 -late 1.05) and the macro's least cycle, 8.0 ns with 5.0 ns high. The SDC gives the macro's pins their setup (3.0 ns) and hold (0.3 ns) and the read data its worst access (4.0 ns). The figures are read from the flow's own reports (rqmeasure/flow.py): the detailed route's DRC report and metrics, a per-corner slack report written inside the flow's final step and checked against the flow's own worst slacks, and the derate of the final SDC.
+
+| figure | slow (ss, 100 C, 1.60 V) | fast (ff, -40 C, 1.95 V) | worst | limit |
+|---|---|---|---|---|
+| route and antenna violations | | | 0 | 0 |
+| setup slack (ns) | 1.40 | 3.15 | 1.40 | at least 0 |
+| hold slack (ns) | 0.219 | 0.115 | 0.115 | at least 0 |
+| derate | 5 % | 5 % | 5 % | at least 5 % |
+
+rq_bist takes 383 cells (3224 um2, 96 of them taps) on an 88 x 88 um die; the flow takes about 2 minutes on two cores. Hold sits just above the flow's hold margin of 0.1 ns, which sets it; the reset's removal check gives the slow corner's hold.
 
 The flow's step that redefines the clock after global routing drops the clock's waveform, so flow/config.mk sources the SDC again after global routing; the final SDC keeps the 5 ns high phase.
 
@@ -216,7 +241,7 @@ The 64 data cells fill 73 % of the sub-block. The long access (0.42/1.3) and pul
 
 ## Run time
 
-The kit's transistor subcircuits carry their own model cards, so ngspice spends minutes expanding the netlist of one macro, and the expansion grows faster than the device count. Each macro bench therefore holds one macro and about 2.8 GB; a slice bench (one sub-block with the whole periphery) holds about 1.5 GB. `make test` runs `signoff run` with six jobs (SIGNOFF_JOBS) so that six macro runs fit in the machine's 24 GB.
+The kit's transistor subcircuits carry their own model cards, so ngspice spends minutes expanding the netlist of one macro, and the expansion grows faster than the device count. Each macro bench therefore holds one macro and about 2.8 GB; a slice bench (one sub-block with the whole periphery) holds about 1.5 GB. `make test` runs `signoff run` with seven jobs (SIGNOFF_JOBS) for the macro's configuration and one beside it for the drawn sub-block's, so that seven macro runs and one slice run fit in the machine's 24 GB (about 21.4 GB at the peak).
 
 One run of `.ci/run` on a clean clone of commit d2d5a71 took 51.0 minutes of wall time and 239 CPU minutes on this 8-core machine, with one thread per ngspice run and six runs at once; the run of commit 153f61a took 63.8 minutes. What takes the time is the pattern bench: each corner is one ngspice run of 1.64 us of the whole macro, the five corners fill five of the six slots for 28 to 39 minutes, and the run at ss, 1.62 V, 125 C starts after the power, leakage, energy and retention runs that queue on the sixth slot (23 minutes) and ends last. The runs of the d2d5a71 clone took these wall minutes, each on one core:
 
