@@ -3,7 +3,7 @@ Raven-Quad 32 x 8 SRAM macro
 
 Raven-Quad is a synchronous single-port SRAM of 32 words by 8 bits on SKY130, for handheld processor chips. It works from 1.62 to 1.98 V and from -40 to 125 C. The 256 cells form four sub-blocks of 8 x 8, each with its own bitlines, precharge and replica column; A[4:3] select the sub-block and A[2:0] its row, so an access moves one wordline of eight cells and eight bitline pairs. Sense enable is self-timed by the replica column of the selected sub-block and a delay stage with a 3-bit trim on pins, set once in production.
 
-Every figure below names the run that made it and says whether it comes from the transistors with the extracted sub-block (the drawn 8 x 8 sub-block from its extracted netlist, the periphery from its schematic), from a schematic, or from the read model. Limits are the specification's. The sign-off run is `signoff run signoff/raven_quad.toml` inside `.ci/run` on a clean clone of commit eb4f6fa at the five corners of the locked limits: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf (1.98 V, -40 C) and fs (1.62 V, 125 C), where sf is fast NMOS with slow PMOS.
+Every figure below names the run that made it and says whether it comes from the transistors with the extracted sub-block (the drawn 8 x 8 sub-block from its extracted netlist, the periphery from its schematic), from a schematic, or from the read model. Limits are the specification's. The sign-off run is ``signoff run signoff/raven_quad.toml`` inside ``.ci/run`` on a clean clone of commit eb4f6fa at the five corners of the locked limits: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf (1.98 V, -40 C) and fs (1.62 V, 125 C), where sf is fast NMOS with slow PMOS.
 
 Pins
 ----
@@ -89,7 +89,7 @@ Inputs are driven through 50 ohm with 50 ps edges, with 20 fF on each output. Th
 Trim
 ----
 
-TRIM sets the delay from the replica trip to SAE in binary-weighted steps of 80 ps at tt (121.5 ps at ss, 1.62 V, 125 C), about 19 mV of split a step. The production code is picked once per process at 1.8 V and 27 C and held over supply and temperature. `make trim` runs the trim bench at each process: the whole macro with the pattern stimulus in one ngspice run, the code stepped from 0 with alterparam and reset until every bit reads with zero errors and at least 100 mV of split. It adds one step and writes trim/codes.spice and trim/record.csv. It writes nothing when a process has no passing code or its pick would exceed 7.
+TRIM sets the delay from the replica trip to SAE in binary-weighted steps of 80 ps at tt (121.5 ps at ss, 1.62 V, 125 C), about 19 mV of split a step. The production code is picked once per process at 1.8 V and 27 C and held over supply and temperature. ``make trim`` runs the trim bench at each process: the whole macro with the pattern stimulus in one ngspice run, the code stepped from 0 with alterparam and reset until every bit reads with zero errors and at least 100 mV of split. It adds one step and writes trim/codes.spice and trim/record.csv. It writes nothing when a process has no passing code or its pick would exceed 7.
 
 .. list-table:: Production codes (make trim, build/trim, extracted)
    :header-rows: 1
@@ -287,7 +287,7 @@ The model bench takes the inputs at each corner from block runs with ideal contr
      - 101.3
      - 4.13
 
-The specification allows 15 %. `make sweeps` gives the model's failure probability against code, supply and temperature at every process (doc/model_sweeps.csv, from the model with block runs of build/sweeps on the extracted sub-block). At the production code 1 the smallest model split over 1.62 to 1.98 V and -40 to 125 C is 105.0 mV (fs, 1.62 V, 125 C), and the largest failure probability of a macro read (any of the 256 cells) is 10^-47.7 (ss, 1.62 V, 125 C). At code 0 it would be 10^-39.0 at the same point. The offset sigma (5.2 to 5.7 mV) and the split's sampled sigma (1.6 to 4.6 mV, make mismatch) are small against a split of 100 mV or more, so the probability is set by the tail of a normal distribution far beyond any sampled case; it says that the split, not mismatch, limits the read.
+The specification allows 15 %. ``make sweeps`` gives the model's failure probability against code, supply and temperature at every process (doc/model_sweeps.csv, from the model with block runs of build/sweeps on the extracted sub-block). At the production code 1 the smallest model split over 1.62 to 1.98 V and -40 to 125 C is 105.0 mV (fs, 1.62 V, 125 C), and the largest failure probability of a macro read (any of the 256 cells) is 10^-47.7 (ss, 1.62 V, 125 C). At code 0 it would be 10^-39.0 at the same point. The offset sigma (5.2 to 5.7 mV) and the split's sampled sigma (1.6 to 4.6 mV, make mismatch) are small against a split of 100 mV or more, so the probability is set by the tail of a normal distribution far beyond any sampled case; it says that the split, not mismatch, limits the read.
 
 .. image:: model_failure.png
 
@@ -337,7 +337,7 @@ Its bench (Icarus, against a behavioural macro) passes a good macro and reports 
 Area and layout
 ---------------
 
-The sub-block is drawn under the kit's logic rules (layout/rq_subblock.py) and is clean in the kit's KLayout DRC deck and Magic's full rules, with an LVS match of 489 devices (`signoff run signoff/rq_subblock.toml`). It measures 52.61 x 23.26 um (1223.7 um2), of which the 64 data cells fill 73 %. The bitcell measures 5.42 x 2.58 um. The periphery is not drawn, so the macro's area is not given.
+The sub-block is drawn under the kit's logic rules (layout/rq_subblock.py) and is clean in the kit's KLayout DRC deck and Magic's full rules, with an LVS match of 489 devices (``signoff run signoff/rq_subblock.toml``). It measures 52.61 x 23.26 um (1223.7 um2), of which the 64 data cells fill 73 %. The bitcell measures 5.42 x 2.58 um. The periphery is not drawn, so the macro's area is not given.
 
 .. image:: rq_subblock_layout.png
 

@@ -138,7 +138,7 @@ The power bench at tt read above the 200 uW limit in the first design. The attem
 Hold benches shortened for CI time
 ----------------------------------
 
-With six macro runs at once (the most that fit in 24 GB), the five corner pattern runs hold five slots for about 35 minutes, and the power, leakage, energy and five retention runs queued on the sixth took 33 minutes before the pattern run at ss, 1.62 V, 125 C could start, so `.ci/run` took 63.8 minutes (clean clone of 153f61a). The leakage and retention benches wrote the checkerboard through the interface, 32 cycles before the hold. They now start with the checkerboard in every cell from initial conditions (hold_ic.spice, written by gen_pattern.py) and write word 31 once, which leaves the registers and drivers as a full pass does; each run now simulates 86 ns in place of 330 ns. Retention still gives 0 errors (tt and fs at 125 C, build/runs/rt1). Leakage at ff, 1.98 V, 125 C reads 1.33 uA in place of 1.54 uA (build/runs/lk1): the nodes that no access touched start from the operating point in place of the transient of 32 writes. The configurations also run side by side, and the rows of the slowest crossing come first among the project's own rows.
+With six macro runs at once (the most that fit in 24 GB), the five corner pattern runs hold five slots for about 35 minutes, and the power, leakage, energy and five retention runs queued on the sixth took 33 minutes before the pattern run at ss, 1.62 V, 125 C could start, so ``.ci/run`` took 63.8 minutes (clean clone of 153f61a). The leakage and retention benches wrote the checkerboard through the interface, 32 cycles before the hold. They now start with the checkerboard in every cell from initial conditions (hold_ic.spice, written by gen_pattern.py) and write word 31 once, which leaves the registers and drivers as a full pass does; each run now simulates 86 ns in place of 330 ns. Retention still gives 0 errors (tt and fs at 125 C, build/runs/rt1). Leakage at ff, 1.98 V, 125 C reads 1.33 uA in place of 1.54 uA (build/runs/lk1): the nodes that no access touched start from the operating point in place of the transient of 32 writes. The configurations also run side by side, and the rows of the slowest crossing come first among the project's own rows.
 
 The first read model overstated the split by 38 %
 -------------------------------------------------
@@ -153,9 +153,14 @@ At ss, 1.62 V, -40 C the model bench stopped with a failed measurement, because 
 The trim selection read the wrong log
 -------------------------------------
 
-The first `make trim` ran the five processes and then wrote nothing, because the selection looked for each run's output in run.log, while signoff keeps a command bench's output in command.log. It stopped as it should on a missing record. The selection now reads command.log, with a unit test, and was run again on the same five runs (build/trim).
+The first ``make trim`` ran the five processes and then wrote nothing, because the selection looked for each run's output in run.log, while signoff keeps a command bench's output in command.log. It stopped as it should on a missing record. The selection now reads command.log, with a unit test, and was run again on the same five runs (build/trim).
 
 The late-precharge fault that the replica cancels
 -------------------------------------------------
 
 Precharge-release drivers at minimum widths with the usual channel moved the transistor read by 3 % at tt (142.6 to 138.4 mV, build/runs/fault), because the replica bitline is held by the same late precharge and delays SAE by about as much. Only a release slow enough to overlap the wordline by a large part of its rise, minimum widths with a 1 um channel, drops the split to 49.6 mV at tt (build/runs/fault) while the model's inputs stay where they were; that is the planted fault.
+
+A seventh sign-off job for the model, logic and flow rows
+---------------------------------------------------------
+
+With the model, logic and flow rows added, ``.ci/run`` on a clean clone of eb4f6fa took 69.0 minutes with six macro runs at once. The model's five runs (about 2.5 minutes each) sit among the locked rows ahead of the project's crossing rows, so the pattern run at ss, 1.62 V, 125 C started 35 minutes in, and the faults ran for 5 minutes after it. Seven macro runs at once with the drawn sub-block's slice beside them peak at 21.2 GB (seen during the run), against the 23.2 GB at which the kernel ended an ngspice run in an earlier session. With seven jobs the crossing's run started 18 minutes in and ``.ci/run`` took 51.6 minutes (clean clone of 7995e75). Running the offset deck's 30 seeds in one ngspice process, to shorten the model bench, was tried and dropped: ``setseed`` with ``reset`` draws the same mismatch again (build/runs/offone).

@@ -243,18 +243,20 @@ The 64 data cells fill 73 % of the sub-block. The long access (0.42/1.3) and pul
 
 The kit's transistor subcircuits carry their own model cards, so ngspice spends minutes expanding the netlist of one macro, and the expansion grows faster than the device count. Each macro bench therefore holds one macro and about 2.8 GB; a slice bench (one sub-block with the whole periphery) holds about 1.5 GB. `make test` runs `signoff run` with seven jobs (SIGNOFF_JOBS) for the macro's configuration and one beside it for the drawn sub-block's, so that seven macro runs and one slice run fit in the machine's 24 GB (about 21.4 GB at the peak).
 
-One run of `.ci/run` on a clean clone of commit d2d5a71 took 51.0 minutes of wall time and 239 CPU minutes on this 8-core machine, with one thread per ngspice run and six runs at once; the run of commit 153f61a took 63.8 minutes. What takes the time is the pattern bench: each corner is one ngspice run of 1.64 us of the whole macro, the five corners fill five of the six slots for 28 to 39 minutes, and the run at ss, 1.62 V, 125 C starts after the power, leakage, energy and retention runs that queue on the sixth slot (23 minutes) and ends last. The runs of the d2d5a71 clone took these wall minutes, each on one core:
+One run of `.ci/run` on a clean clone of commit 7995e75 took 51.6 minutes of wall time and 266 CPU minutes on this 8-core machine, with one thread per ngspice run and seven runs at once; both configurations ended SIGNOFF PASS. The run of commit eb4f6fa, the same design with six runs at once, took 69.0 minutes. What takes the time is the pattern bench: each corner is one ngspice run of 1.64 us of the whole macro, the five corners fill five of the seven slots for 28 to 39 minutes, and the run at ss, 1.62 V, 125 C starts only after the locked rows' other runs, which queue on the other two slots (18 minutes), and ends last. The planted faults run after every row (6.5 minutes, of which the late-precharge fault reruns the model bench at five corners). The runs of the 7995e75 clone took these wall minutes, each on one core but the flow's two:
 
 | bench | tt | ss | ff | sf | fs | ss 1.62 V 125 C |
 |---|---|---|---|---|---|---|
-| pattern (macro) | 30.4 | 31.2 | 29.4 | 38.5 | 27.9 | 27.3 |
-| retention (macro, 125 C) | 2.5 | 2.6 | 2.2 | 1.8 | 2.1 | |
-| power (tt), leakage (ff) (macro) | 4.6 | | 1.6 | | | |
-| energy, two macro runs in one command | 5.0 | | | | | |
-| clkhigh (one sub-block with the control path) | 1.0 | 0.8 | 0.9 | 0.8 | 0.7 | |
-| holdwake (slice, 10 ps step) | | | | | | 7.5 |
+| pattern (macro) | 30.4 | 31.3 | 29.2 | 39.2 | 28.2 | 26.8 |
+| retention (macro, 125 C) | 2.7 | 2.5 | 1.9 | 1.5 | 1.9 | |
+| power (tt), leakage (ff) (macro) | 4.8 | | 1.6 | | | |
+| energy, two macro runs in one command | 6.1 | | | | | |
+| model (block runs, slice read, 30 offset runs) | 2.0 | 2.1 | 2.0 | 2.2 | 2.2 | |
+| clkhigh (one sub-block with the control path) | 0.8 | 0.9 | 0.9 | 0.8 | 0.9 | |
+| holdwake (slice, 10 ps step) | | | | | | 9.4 |
+| flow (OpenROAD, two cores), logic and reset (Icarus) | 1.6, 0.0, 0.0 | | | | | |
 
-The drawn sub-block's configuration (DRC, LVS, extraction and the subblock bench at five corners, 18 minutes) runs beside the macro's on one core. On 153f61a the leakage and retention runs still wrote the whole array (5 minutes each), the configurations ran one after the other, and the crossing's pattern run started after 33 minutes.
+The drawn sub-block's configuration (DRC, LVS, extraction and the subblock bench at five corners, 19 minutes) runs beside the macro's on one core. The 30-minute aim is not met: the sf pattern run alone takes 39 minutes, and the design note on CI time gives the history. It is listed in signoff/pending.
 
 ## Set-up
 
