@@ -89,7 +89,7 @@ Inputs are driven through 50 ohm with 50 ps edges, with 20 fF on each output. Th
 Trim
 ----
 
-TRIM sets the delay from the replica trip to SAE in binary-weighted steps of 80 ps at tt (121.5 ps at ss, 1.62 V, 125 C), about 19 mV of split a step. The production code is picked once per process at 1.8 V and 27 C and held over supply and temperature. ``make trim`` runs the trim bench at each process: the whole macro with the pattern stimulus in one ngspice run, the code stepped from 0 with alterparam and reset until every bit reads with zero errors and at least 100 mV of split. It adds one step and writes trim/codes.spice and trim/record.csv. It writes nothing when a process has no passing code or its pick would exceed 7.
+TRIM sets the delay from the replica trip to SAE in binary-weighted steps of 80 ps at tt (121.5 ps at ss, 1.62 V, 125 C), 17 to 22 mV of split a step in the read-path block run (readrun, make tracking). The production code is picked once per process at 1.8 V and 27 C and held over supply and temperature. ``make trim`` runs the trim bench at each process: the whole macro with the pattern stimulus in one ngspice run, the code stepped from 0 with alterparam and reset until every bit reads with zero errors and at least 100 mV of split. It adds one step and writes trim/codes.spice and trim/record.csv. It writes nothing when a process has no passing code or its pick would exceed 7.
 
 .. list-table:: Production codes (make trim, build/trim, extracted)
    :header-rows: 1
@@ -125,7 +125,7 @@ TRIM sets the delay from the replica trip to SAE in binary-weighted steps of 80 
      - 112.7 / 120.5
      - 1
 
-Code 0 already passes at every process, so every process takes code 1. The split rises by 19 to 22 mV a code at every process (readrun, make tracking):
+Code 0 already passes at every process, so every process takes code 1. The split rises by 17 to 22 mV a code at every process (readrun, make tracking):
 
 .. image:: split_code.png
 
@@ -216,7 +216,7 @@ Figures at the five corners, with the production code 1 (trimmed) and, where the
      - 0
      - 0, stretch
 
-The split trims by about 19 mV a code: at code 4 it would sit 32 to 51 mV higher and the access would be 0.16 to 0.29 ns longer. The specification's supply and temperature ranges are also covered at their crossings (ss, ff and sf at 1.62 V, 125 C and fs at 1.62 V, -40 C): 0 errors, access at most 3.94 ns, split 94.1 to 151.2 mV (make crossings, README).
+The split grows with the code: at code 4 the smallest split would sit 32 to 49 mV higher and the access would be 0.16 to 0.29 ns longer. The specification's supply and temperature ranges are also covered at their crossings (ss, ff and sf at 1.62 V, 125 C and fs at 1.62 V, -40 C): 0 errors, access at most 3.94 ns, split 94.1 to 151.2 mV (make crossings, README).
 
 A read of bit 0 at tt, code 1 (the model bench's transistor read, extracted): the wordline rises about 1 ns after CLK, the sense line falls by about 140 mV, and SAE fires about 0.8 ns after the wordline.
 

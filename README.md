@@ -112,7 +112,7 @@ The untrimmed figures use code 4. The pattern bench at code 4 at each corner (`s
 | sf | 0 / 0 | 2.19 / 2.35 | 180.6 / 229.9 | 199.3 / 271.8 |
 | fs | 0 / 0 | 3.33 / 3.61 | 88.1 / 119.8 | 105.7 / 147.6 |
 
-Untrimmed, the split would sit 32 to 51 mV higher and the access 0.16 to 0.29 ns longer; both stay inside the specification's window at code 4 too.
+Untrimmed, the smallest split would sit 32 to 49 mV higher and the access 0.16 to 0.29 ns longer; both stay inside the specification's window at code 4 too.
 
 ## Tracking over supply and temperature
 
@@ -171,7 +171,7 @@ The model bench (`python3 -m model.bench`, bench model) takes the model's inputs
 | sf | 64.7 | 157.9 | 108.3 | 624.5 | 449.9 | 184.2 | 184.2 | 0.02 % |
 | fs | 20.9 | 156.6 | 223.4 | 1003.8 | 788.5 | 105.4 | 101.3 | 4.13 % |
 
-The model's worst error, 10.1 % at ss, 1.62 V, -40 C, is within the specification's 15 %. The block runs with ideal edges read 169 mV there against 156 mV through the real control path, so most of it is the control path's shorter wordline-to-SAE time and the read of all 16 bits, not the equation. The planted fault (tests/faults/precharge_late.patch: the block select's precharge-release drivers at minimum width with a 1 um channel, so the precharge overlaps the wordline) leaves the model's inputs where they were and drops the transistor read far below it, so model_split fails.
+The model's worst error, 10.1 % at ss, 1.62 V, -40 C, is within the specification's 15 %. The block runs with ideal edges read 170.0 mV there against 156.3 mV through the real control path, so most of it is the control path's shorter wordline-to-SAE time and the read of all 16 bits, not the equation. The planted fault (tests/faults/precharge_late.patch: the block select's precharge-release drivers at minimum width with a 1 um channel, so the precharge overlaps the wordline) leaves the model's inputs where they were and drops the transistor read far below it, so model_split fails.
 
 `make sweeps` runs the block runs and the offset deck at codes 0 and 7 over 1.62, 1.8 and 1.98 V and -40, 27 and 125 C at every process (build/sweeps, 45 points) and writes the model's failure probability against code, supply and temperature into doc/model_sweeps.csv and doc/model_failure.png. These figures come from the model, not from transistor runs of each point.
 
