@@ -5,11 +5,15 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss ff sf fs
-JOBS ?= 6
-# macro runs hold about 2.8 GB each: seven at once with the other configuration's slice run
-# (the drawn sub-block with its periphery, about 1.5 GB) peak near 21.4 GB of the 23.5 GB.
-# The other configurations hold no macro run and run beside the macro's on one core.
-SIGNOFF_JOBS ?= 7
+CORES := $(shell nproc)
+JOBS ?= $(CORES)
+# runs at once for the macro's configuration: one a core, as many as fit in the free memory at
+# about 2.8 GB a macro run, with 1.5 GB kept for the drawn sub-block's configuration beside it
+MEMORY_MB := $(shell awk '/^MemAvailable:/ {print int($$2 / 1024)}' /proc/meminfo)
+ifndef SIGNOFF_JOBS
+SIGNOFF_JOBS := $(shell jobs=$$(( ($(or $(MEMORY_MB),0) - 1500) / 2800 )); \
+	[ $$jobs -gt $(CORES) ] && jobs=$(CORES); [ $$jobs -lt 1 ] && jobs=1; echo $$jobs)
+endif
 SIGNOFF_SIDE_JOBS ?= 1
 comma := ,
 space := $(empty) $(empty)

@@ -28,7 +28,7 @@ xsub 0 0 0 0 0 0 0 0 dwl pre_b rmux_b wmux
 + rbl vdd 0 rq_subblock
 
 * one detector input as the replica line load
-xdetect rbl rbl_detect vdd 0 rq_inv wn=0.42 wp=0.84
+xdetect rbl rbl_detect vdd 0 rq_inv
 
 * 5 uA drawn from bl0 once precharge is off, for its capacitance
 itest xsub.bl0 0 pulse(0 5u 1n 10p 10p 10n 20n)

@@ -27,12 +27,12 @@ xd3 wl_en rd dblk3 vdd vss rq_and_all
 
 * two stages, as the block select's nand and driver
 .subckt rq_buffer_all a y vdd vss
-x0 a mid vdd vss rq_inv wn=0.84 wp=1.68
-x1 mid y vdd vss rq_inv wn=1.26 wp=2.52
+x0 a mid vdd vss rq_inv_x2
+x1 mid y vdd vss rq_inv_x3
 .ends rq_buffer_all
 
 * dummy wordline enable of every block on a read
 .subckt rq_and_all a b y vdd vss
 x0 a b mid vdd vss rq_nand2
-x1 mid y vdd vss rq_inv wn=0.84 wp=1.68
+x1 mid y vdd vss rq_inv_x2
 .ends rq_and_all

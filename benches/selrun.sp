@@ -62,7 +62,7 @@ xwl5 0 blk_l wl5 vdd 0 rq_wordline_driver
 xwl6 0 blk_l wl6 vdd 0 rq_wordline_driver
 xwl7 vdd blk_l wl7 vdd 0 rq_wordline_driver
 xdwl vdd dblk_l dwl vdd 0 rq_wordline_driver
-xdload 0 dblk_l dload vdd 0 rq_nand2 wn=5.88 wp=5.88
+xdload 0 dblk_l dload vdd 0 rq_nand2_x7
 xsub 0 0 0 0 0 0 0 wl7 dwl pre_l rmux_l wmux_l
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd rbl vdd 0 rq_subblock

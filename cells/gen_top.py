@@ -32,10 +32,6 @@ WIRE_FF = {
 CLASSES = ["registers", "clock", "predecoder", "select", "wordline", "subblocks",
            "timer", "sense", "output", "write"]
 
-# the dummy block line drives one wordline driver; seven more nand inputs
-# of the same size load it like a block line
-DUMMY_LOAD_WIDTH = round(0.84 * (ROWS - 1), 2)
-
 # idle mux legs of the sub-blocks left out of a slice
 READ_MUX = "w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
 WRITE_MUX = "w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52"
@@ -94,8 +90,9 @@ def body(block_select, supply, blocks):
         for r in range(ROWS):
             add(f"xwl{i}_{r} row{r} blk{i} wl{i}_{r} {rails('wordline')} rq_wordline_driver")
         add(f"xdwl{i} {supply('wordline')} dblk{i} dwl{i} {rails('wordline')} rq_wordline_driver")
-        add(f"xdload{i} vss dblk{i} dload{i} {rails('wordline')} rq_nand2 "
-            f"wn={DUMMY_LOAD_WIDTH} wp={DUMMY_LOAD_WIDTH}")
+        # the dummy block line drives one wordline driver, and one nand2 seven times
+        # its size stands for the other seven driver inputs of a block line
+        add(f"xdload{i} vss dblk{i} dload{i} {rails('wordline')} rq_nand2_x7")
 
     add("")
     add("* sub-blocks")

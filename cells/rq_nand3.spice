@@ -1,9 +1,9 @@
-.subckt rq_nand3 a b c y vdd vss wn=1.26 wp=0.84 l=0.15
-* pmos at least 0.18 long: at 0.15 it leaks about 0.2 uA/um at ff, 125 C
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={max(l, 0.18)} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={max(l, 0.18)} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={max(l, 0.18)} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xna y a mid1 vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.15} pd={2*wn+0.58} ps={wn+0.3}
-xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.15} as={wn*0.15} pd={wn+0.3} ps={wn+0.3}
-xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.15} as={wn*0.29} pd={wn+0.3} ps={2*wn+0.58}
+.subckt rq_nand3 a b c y vdd vss
+* pmos 0.18 long, because at 0.15 it leaks about 0.2 uA/um at ff, 125 C
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xna y a mid1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.189 pd=3.1 ps=1.56
+xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.189 pd=1.56 ps=1.56
+xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.3654 pd=1.56 ps=3.1
 .ends rq_nand3

@@ -9,12 +9,12 @@ xn4 a2 a1b a0b rb4 vdd vss rq_nand3
 xn5 a2 a1b a0 rb5 vdd vss rq_nand3
 xn6 a2 a1 a0b rb6 vdd vss rq_nand3
 xn7 a2 a1 a0 rb7 vdd vss rq_nand3
-xi0 rb0 row0 vdd vss rq_inv wn=0.84 wp=1.68
-xi1 rb1 row1 vdd vss rq_inv wn=0.84 wp=1.68
-xi2 rb2 row2 vdd vss rq_inv wn=0.84 wp=1.68
-xi3 rb3 row3 vdd vss rq_inv wn=0.84 wp=1.68
-xi4 rb4 row4 vdd vss rq_inv wn=0.84 wp=1.68
-xi5 rb5 row5 vdd vss rq_inv wn=0.84 wp=1.68
-xi6 rb6 row6 vdd vss rq_inv wn=0.84 wp=1.68
-xi7 rb7 row7 vdd vss rq_inv wn=0.84 wp=1.68
+xi0 rb0 row0 vdd vss rq_inv_x2
+xi1 rb1 row1 vdd vss rq_inv_x2
+xi2 rb2 row2 vdd vss rq_inv_x2
+xi3 rb3 row3 vdd vss rq_inv_x2
+xi4 rb4 row4 vdd vss rq_inv_x2
+xi5 rb5 row5 vdd vss rq_inv_x2
+xi6 rb6 row6 vdd vss rq_inv_x2
+xi7 rb7 row7 vdd vss rq_inv_x2
 .ends rq_predecoder

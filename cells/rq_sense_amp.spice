@@ -25,6 +25,6 @@ xcl vss sbl vss vss sky130_fd_pr__nfet_01v8 w=3 l=5.0 ad=0.87 as=0.87 pd=6.58 ps
 xcr vss sblb vss vss sky130_fd_pr__nfet_01v8 w=3 l=5.0 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * outputs, with a low switch point so the dip of the high side after sae stays quiet
-xset lb set vdd vss rq_inv wn=0.42 wp=0.42
-xrst la rst vdd vss rq_inv wn=0.42 wp=0.42
+xset lb set vdd vss rq_inv_min
+xrst la rst vdd vss rq_inv_min
 .ends rq_sense_amp

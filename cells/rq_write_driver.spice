@@ -1,12 +1,12 @@
 .subckt rq_write_driver d wr_en wd wdb vdd vss
 
-xinv d db vdd vss rq_inv wn=0.42 wp=0.42
+xinv d db vdd vss rq_inv_min
 
 * select the line to pull low
-xsel wr_en db sel_wd vdd vss rq_nand2 wn=0.42 wp=0.42
-xselb wr_en d sel_wdb vdd vss rq_nand2 wn=0.42 wp=0.42
-xon sel_wd on_wd vdd vss rq_inv wn=0.42 wp=0.42
-xonb sel_wdb on_wdb vdd vss rq_inv wn=0.42 wp=0.42
+xsel wr_en db sel_wd vdd vss rq_nand2_min
+xselb wr_en d sel_wdb vdd vss rq_nand2_min
+xon sel_wd on_wd vdd vss rq_inv_min
+xonb sel_wdb on_wdb vdd vss rq_inv_min
 
 * line drivers, 30 fF of wire and four mux drains a side
 * the pull-up is an nmos, so an idle line rests near vdd - vt: each write swings the

@@ -49,6 +49,8 @@ A write takes WEN low. The write drivers drive the registered data through the w
 
 Standby is CEN high with CLK stopped low. Nothing is biased between accesses, so the macro draws only leakage in standby and the first access needs no wake-up beyond the input setup time. SAE fires once an access however long CLK stays high, and nothing in the array floats while CLK is high, so CLK can be slowed or stopped high.
 
+The macro holds no feedback amplifier and no self-biased block. The sense amplifier is a latch that regenerates only while SAE is high, and the timer's ramp is discharged by read-cell copies that the access window and the replica detector switch, with no bias or reference between accesses. There is therefore no loop whose stability, and no bias point whose start-up, has to be shown.
+
 Timing
 ------
 

@@ -164,3 +164,44 @@ A seventh sign-off job for the model, logic and flow rows
 ---------------------------------------------------------
 
 With the model, logic and flow rows added, ``.ci/run`` on a clean clone of eb4f6fa took 69.0 minutes with six macro runs at once. The model's five runs (about 2.5 minutes each) sit among the locked rows ahead of the project's crossing rows, so the pattern run at ss, 1.62 V, 125 C started 35 minutes in, and the faults ran for 5 minutes after it. Seven macro runs at once with the drawn sub-block's slice beside them peak at 21.2 GB (seen during the run), against the 23.2 GB at which the kernel ended an ngspice run in an earlier session. With seven jobs the crossing's run started 18 minutes in and ``.ci/run`` took 51.6 minutes (clean clone of 7995e75). Running the offset deck's 30 seeds in one ngspice process, to shorten the model bench, was tried and dropped: ``setseed`` with ``reset`` draws the same mismatch again (build/runs/offone).
+
+A production trim with nothing to do
+------------------------------------
+
+Code 0 read 112.7 to 130.6 mV at 1.8 V, 27 C at every process on the whole macro, so the rule picked code 1 everywhere and no process could be trimmed down. readrun at tt (build/rr0, extracted sub-block, timer schematic) gave 705 ps from the wordline to SAE at code 0, 128.2 mV, and a step of 80 ps or 19.3 mV. The timer's own stages (timer alone, replica line driven by a 150 ps edge) took 87 ps in the detector, 286 ps of ramp before any unit was switched in and 139 ps from the latch to SAE. The attempts, each a readrun at 1.8 V, 27 C with the extracted sub-block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - WL to SAE, code 0, tt
+     - split, code 0
+   * - 1
+     - the skewed latch NAND replaced by a small threshold inverter skewed high (0.42/3.36 um) into a NOR latch and one output inverter, ramp precharge 0.84 um
+     - 603 to 625 ps
+     - 103 to 109 mV at tt
+   * - 2
+     - on top of 1, the detector's series pull-down stack replaced by a reset device that holds it low only between reads
+     - 594 ps
+     - 101.0 mV at tt
+   * - 3
+     - on top of 2, each cell copy's access and pull-down held on through the window and a short switch (0.84/0.15 um) between the ramp and the access device, gated by the detector, so the long access channel is formed before the detector fires; ramp precharge back to 1.26 um for the reset
+     - 519.5 ps
+     - 77.5 to 88.2 mV over the five processes
+
+The stage times of attempt 2 in readrun showed where the code-0 time went: the replica line reached 0.5 V 214 ps after the wordline, the detector 0.9 V 40 ps later, and the ramp began to move only 95 ps after that, because the access device of each copy had to form its channel from an off state. With attempt 3 the ramp moves 25 ps after the detector. At 1.8 V, 27 C the steps are now 16.3 (ss) to 21.3 mV (sf) with a 1.68/0.5 um unit, code 0 reads 77.5 to 88.2 mV and code 6 174.6 to 215.5 mV (build/rr_main5).
+
+A lighter sense node was tried with the new timer: the sense-line capacitor 3/4.2 um in place of 3/5.0 um took the node from 158.7 to 139.9 fF at tt, but code 0 then read 98.0 mV at sf and the step 23.9 mV, outside the 15 to 22 mV window (build/exp/rr5c). The node was kept at 3/5.0 um, because the untracked part of the delay (wordline and access turn-on, detector, threshold, latch and driver) still sets code 0.
+
+At a fixed code the split still falls with temperature (make tracking). From -40 to 125 C at 1.8 V and tt the cell current falls from 49.9 to 29.6 uA, the ramp's own fall follows it, but the wordline-to-SAE time at code 0 only rises from 479 to 540 ps (build/exp/trk1, before the precharge was widened back). A threshold inverter skewed low (1.26/0.84 um), whose switch point falls when hot, gave 20.5 % in place of 21.4 % at tt, with code 0 at 100.4 mV, and was not kept.
+
+Netlist expansion of parametrised gates
+---------------------------------------
+
+A whole-macro run spent 59 to 66 s expanding its netlist and 30 s parsing it, and held 2.79 GB (leakage deck cut to 1 ns, one thread, build/literal_helper/leak). The kit's nfet_01v8 and pfet_01v8 carry 37 binned model cards each, and ngspice drops the bins an instance does not use only when the w and l of the kit device's line are numbers. The gate cells took wn, wp and l as parameters, so every gate kept all 37 bins: 1200 parametrised inverters took 135 s and 2.5 GB to expand, the same inverters with numbers 7 s and 1.95 GB. Every gate cell now holds fixed sizes, one cell per size (rq_inv_x2, rq_nand2_min and the others in cells/), and sizes used once are written as plain transistors in their block. The macro is the same device for device. The same deck now takes 12.9 s to expand and 2.9 s to parse, and holds 2.59 GB.
+
+Device bypass in every simulation
+---------------------------------
+
+On a 300 ns cut of the pattern deck at tt the transient took 3324 time points and 16,670 Newton iterations, and the device evaluation took 166 of its 225 s. ngspice's bypass option, which skips a device whose terminal voltages have not moved beyond the tolerances since the last iteration, left the time points and iterations where they were (3306 and 16,590) and cut the device evaluation to 118 s, the transient to 174 s; three quarters of the macro's devices sit in the idle sub-blocks. The whole pattern bench at tt read the same figures with and without it: 0 errors, 2.659 ns, 132.12 and 132.16 mV smallest split, 154.32 and 154.16 mV largest (build/base_pattern and build/exp/pat_bypass, extracted sub-block, first timer). Both configurations now set bypass=1 with num_threads=1.

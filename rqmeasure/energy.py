@@ -17,9 +17,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 READS = 8
 
 # cells that the command's own netlist does not carry
-OTHER_CELLS = ["rq_inv", "rq_nand2", "rq_nand3", "rq_nor2", "rq_dff", "rq_predecoder",
-               "rq_block_select", "rq_wordline_driver", "rq_clock_generator", "rq_sense_amp",
-               "rq_write_driver", "rq_output_latch", "rq_sae_timer"]
+OTHER_CELLS = ["rq_inv", "rq_inv_x2", "rq_inv_x3", "rq_inv_min", "rq_inv_delay",
+               "rq_nand2", "rq_nand2_min", "rq_nand2_x2", "rq_nand2_x7",
+               "rq_nand3", "rq_nand3_weak_pullup", "rq_nor2", "rq_nor2_weak_pullup",
+               "rq_dff", "rq_predecoder", "rq_block_select", "rq_wordline_driver",
+               "rq_clock_generator", "rq_sense_amp", "rq_write_driver", "rq_output_latch",
+               "rq_sae_timer"]
 
 DESIGNS = {
     "part": ("raven_quad", [ROOT / "cells" / "raven_quad.spice"]),

@@ -173,9 +173,75 @@ def sae_shifts(edges, sae_delay):
     return shift("read_cen_hold"), shift("read_inverse")
 
 
+def read_points(columns, edges, vdd):
+    """Sense-enable delay after the clock edge (s) and smallest split (mV) of
+    every read whose cycle lies inside the record, by edge index. A record may
+    end early, so that a short reference run can be compared with a whole one."""
+    wave = normalise(columns)
+    missing = [name for name in required_columns() if name not in wave]
+    if missing:
+        raise MeasurementError(f"waveform lacks {', '.join(missing)}")
+    time = wave["time"]
+    half = vdd / 2
+    points = {}
+    for index, edge in enumerate(edges):
+        stop = edges[index + 1].t_rise if index + 1 < len(edges) else time[-1]
+        if stop > time[-1] + 1e-12:
+            break
+        if edge.op != "R":
+            continue
+        t_sae = crossing(time, wave["sae"], half, True, edge.t_rise, stop)
+        if t_sae is None:
+            raise MeasurementError(f"the read at {edge.t_rise:.4g} s has no sense enable")
+        splits = []
+        for j in range(BITS):
+            bit = (edge.data >> j) & 1
+            difference = sample(time, wave[f"sbl{j}"], t_sae) - sample(time, wave[f"sblb{j}"], t_sae)
+            splits.append(1000 * difference * (1 if bit else -1))
+        points[index] = (t_sae - edge.t_rise, min(splits))
+    return points
+
+
+def compare(reference, run):
+    """Reads held by both, and the largest differences of run against
+    reference in sense-enable time (ps) and smallest split (mV), each signed."""
+    common = sorted(set(reference) & set(run))
+    if not common:
+        raise MeasurementError("the two records share no read")
+    sae = [(run[k][0] - reference[k][0]) * 1e12 for k in common]
+    split = [run[k][1] - reference[k][1] for k in common]
+    return len(common), max(sae, key=abs), max(split, key=abs)
+
+
+def compare_main(argv):
+    """compare REFERENCE.dat RUN.dat VDD [SEQUENCE]: prints the largest differences."""
+    if len(argv) not in (3, 4):
+        print("usage: python3 -m rqmeasure.pattern compare REFERENCE.dat RUN.dat VDD [SEQUENCE]", file=sys.stderr)
+        return 2
+    sequence = argv[3] if len(argv) == 4 else pathlib.Path(__file__).resolve().parent.parent / "benches" / "pattern_sequence.csv"
+    try:
+        vdd = float(argv[2])
+        edges = read_sequence(sequence)
+        reference = read_points(read_wrdata(argv[0]), edges, vdd)
+        run = read_points(read_wrdata(argv[1]), edges, vdd)
+        count, sae, split = compare(reference, run)
+    except ValueError:
+        print(f"rqmeasure.pattern: supply {argv[2]!r} is not a number", file=sys.stderr)
+        return 1
+    except MeasurementError as error:
+        print(f"rqmeasure.pattern: {error}", file=sys.stderr)
+        return 1
+    print(f"reads_compared = {count}")
+    print(f"sae_difference_max_ps = {sae:.2f}")
+    print(f"split_difference_max_mv = {split:.2f}")
+    return 0
+
+
 def main(argv=None):
     """Figures of one bench: NAME.dat in $SIGNOFF_DIR against benches/NAME_sequence.csv."""
     argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "compare":
+        return compare_main(argv[1:])
     bench = argv[0] if argv else "pattern"
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:

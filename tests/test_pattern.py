@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rqmeasure.pattern import Edge, analyse, main, read_sequence
+from rqmeasure.pattern import Edge, analyse, compare, main, read_points, read_sequence
 from rqmeasure.waveform import MeasurementError, read_wrdata
 
 VDD = 1.8
@@ -235,3 +235,72 @@ def test_sae_shift_without_reference_read_fails():
     edges = [Edge(10e-9, "R", 3, 0x55, False, "priming"), Edge(18e-9, "R", 3, 0xAA, True, "read_cen_hold")]
     with pytest.raises(MeasurementError, match="no checkerboard read of word 3"):
         analyse(waveform(reads), edges, VDD)
+
+
+def write_record(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_read_points_known_answer():
+    reads = [(10e-9, 0xAA, 1.0e-9, 0.6e-9, 100), (18e-9, 0x55, 1.5e-9, 0.7e-9, 120)]
+    points = read_points(waveform(reads), edges_of(reads), VDD)
+    assert sorted(points) == [0, 1]
+    # the 50 % point of a 50 ps edge lies 25 ps after its start
+    assert points[0][0] == pytest.approx(0.625e-9, abs=2e-12)
+    assert points[1][1] == pytest.approx(120, abs=0.5)
+
+
+def test_compare_finds_shift_and_split_in_both_orders():
+    base = [(10e-9, 0xAA, 1.0e-9, 0.6e-9, 100), (18e-9, 0x55, 1.5e-9, 0.7e-9, 120)]
+    moved = [(10e-9, 0xAA, 1.0e-9, 0.6e-9, 100), (18e-9, 0x55, 1.5e-9, 0.72e-9, 112)]
+    edges = edges_of(base)
+    first = read_points(waveform(base), edges, VDD)
+    second = read_points(waveform(moved), edges, VDD)
+    count, sae, split = compare(first, second)
+    assert count == 2
+    assert sae == pytest.approx(20, abs=2)
+    assert split == pytest.approx(-8, abs=0.5)
+    count, sae, split = compare(second, first)
+    assert sae == pytest.approx(-20, abs=2)
+    assert split == pytest.approx(8, abs=0.5)
+
+
+def test_read_points_of_a_short_record():
+    reads = [(10e-9, 0xAA, 1.0e-9, 0.6e-9, 100), (18e-9, 0x55, 1.5e-9, 0.7e-9, 120)]
+    columns = waveform(reads)
+    keep = columns["time"] <= 19e-9
+    short = {name: values[keep] for name, values in columns.items()}
+    edges = edges_of(reads) + [Edge(26e-9, "W", 0, 0, False, "")]
+    assert sorted(read_points(short, edges, VDD)) == [0]
+
+
+def test_read_points_fail_without_sense_enable():
+    reads = [(10e-9, 0xAA, 1.0e-9, None, 100), (18e-9, 0x55, 1.5e-9, 0.7e-9, 120)]
+    with pytest.raises(MeasurementError):
+        read_points(waveform(reads), edges_of(reads), VDD)
+
+
+def test_compare_fails_with_no_common_read():
+    with pytest.raises(MeasurementError):
+        compare({0: (1e-9, 100.0)}, {1: (1e-9, 100.0)})
+
+
+def test_compare_command(tmp_path, capsys):
+    base = [(10e-9, 0xAA, 1.0e-9, 0.6e-9, 100), (18e-9, 0x55, 1.5e-9, 0.7e-9, 120)]
+    moved = [(10e-9, 0xAA, 1.0e-9, 0.6e-9, 103), (18e-9, 0x55, 1.5e-9, 0.7e-9, 120)]
+    sequence = tmp_path / "sequence.csv"
+    sequence.write_text("t_rise_ns,op,addr,data,timed,phase\n10,R,0,170,0,a\n18,R,1,85,1,a\n")
+    write_record(tmp_path / "reference.dat", waveform(base))
+    write_record(tmp_path / "run.dat", waveform(moved))
+    assert main(["compare", str(tmp_path / "reference.dat"), str(tmp_path / "run.dat"), "1.8", str(sequence)]) == 0
+    out = capsys.readouterr().out
+    assert "reads_compared = 2" in out
+    assert "split_difference_max_mv = 3.00" in out
+    (tmp_path / "run.dat").write_text("time v(clk)\n0 0\n1e-9 garbled\n")
+    assert main(["compare", str(tmp_path / "reference.dat"), str(tmp_path / "run.dat"), "1.8", str(sequence)]) == 1
+    assert main(["compare", str(tmp_path / "reference.dat"), str(tmp_path / "missing.dat"), "1.8", str(sequence)]) == 1

@@ -1,0 +1,7 @@
+.subckt rq_nor2_weak_pullup a b y vdd vss
+* pmos 0.18 long, because at 0.15 it leaks about 0.2 uA/um at ff, 125 C
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.189 as=0.3654 pd=1.56 ps=3.1
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.189 pd=3.1 ps=1.56
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends rq_nor2_weak_pullup

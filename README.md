@@ -88,6 +88,10 @@ The pattern bench runs every access at the least times below, with inputs driven
 
 The holdwake bench (one sub-block with the real registers, clock generator, block select and drivers, 10 ps largest step) compares the sense-enable delay of two reads with an ordinary read of the same word. The read with CEN rising at its 0.3 ns hold fires 2.0 ps later at tt (step 82.8 ps, build/runs/hw1) and 5.3 ps later at ss, 1.62 V, 125 C (step 123.8 ps, build/runs/hw2); the first read after 20 ns of standby with CEN falling 3.0 ns ahead fires 3.6 and 8.7 ps later. Both stay under a tenth of a trim step (extracted sub-block). The pattern bench prints the same two shifts, but its saved points lie 100 to 150 ps apart across the sense-enable edge, so its figures (up to 115 ps) show the bench's resolution, not the circuit.
 
+## Stability and start-up
+
+The macro holds no feedback amplifier and no self-biased block. The sense amplifier is a latch that regenerates only while SAE is high, and the timer's ramp is discharged by read-cell copies that the access window and the replica detector switch, with no bias or reference between accesses. There is therefore no loop whose stability, and no bias point whose start-up, has to be shown.
+
 ## Trim codes
 
 Each process takes its trim code by the production rule at 1.8 V and 27 C: the smallest code at which the whole macro reads every bit with zero errors and at least 100 mV of split, plus one step. `make trim` runs the trim bench (`python3 -m rqmeasure.trim bench`) at each process: one ngspice process in pipe mode holds the whole macro with the pattern stimulus and the extracted sub-block, and the code is stepped from 0 with alterparam and reset until a code passes, so the netlist is read once. The selection adds the step and writes trim/codes.spice and trim/record.csv, both generated; it writes nothing when a process has no passing code, when a pick would exceed 7, or when a run failed or its record is garbled (tests/test_trim.py). The run that chose the committed codes is build/trim:
