@@ -205,3 +205,42 @@ Device bypass in every simulation
 ---------------------------------
 
 On a 300 ns cut of the pattern deck at tt the transient took 3324 time points and 16,670 Newton iterations, and the device evaluation took 166 of its 225 s. ngspice's bypass option, which skips a device whose terminal voltages have not moved beyond the tolerances since the last iteration, left the time points and iterations where they were (3306 and 16,590) and cut the device evaluation to 118 s, the transient to 174 s; three quarters of the macro's devices sit in the idle sub-blocks. The whole pattern bench at tt read the same figures with and without it: 0 errors, 2.659 ns, 132.12 and 132.16 mV smallest split, 154.32 and 154.16 mV largest (build/base_pattern and build/exp/pat_bypass, extracted sub-block, first timer). Both configurations now set bypass=1 with num_threads=1.
+
+Split at sense enable taken over coarse time steps
+--------------------------------------------------
+
+The pattern bench runs .tran with a 250 ps largest step, and its saved points lie 100 to 160 ps apart across the sense-enable edge, so the sense-enable time is interpolated over an edge that the solver never resolved. The solver's error control does not see the edge: the kit devices' charges are below ngspice's charge tolerance (chgtol, 1e-14 C by default), so only the largest step and the breakpoints set the step there. A reference run of the first 420 ns of the pattern (32 writes, the priming read and 17 timed reads) with a 10 ps largest step was compared read by read with shorter runs of the same deck (rqmeasure.pattern compare, tt, code 3, extracted sub-block, build/exp/acc, acc2 and acc5):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - Newton iterations
+     - largest sense-enable difference
+     - largest split difference
+   * - 10 ps largest step (reference)
+     - 138,001
+     -
+     -
+   * - 250 ps largest step, as in CI
+     - 27,436
+     - 108 ps
+     - 10.7 mV
+   * - 1. a 10 pF capacitor on a copy of SAE, so that the error control follows its edge
+     - 27,436
+     - 108 ps (steps across the edge still 38 to 177 ps)
+     - 10.7 mV
+   * - 2. 100 ps largest step
+     - 27,058
+     - 103 ps
+     - 8.3 mV
+   * - 3a. charge tolerance 3e-15 C
+     - 34,220
+     - 55 ps
+     - 5.3 mV
+   * - 3b. charge tolerance 1e-15 C
+     - 44,056
+     - 21 ps
+     - 3.1 mV
+
+Only a charge tolerance near 1e-15 C comes close to 10 ps and 3 mV, and it costs 61 % more iterations, which six pattern runs a CI run cannot carry within 200 CPU minutes. The CI bench keeps the 250 ps step, and its split figures carry an error of up to about 11 mV at tt; this is listed in signoff/pending as split_agreement.
