@@ -70,10 +70,15 @@ xl1na fire rd_acc_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xl1nb fire fire_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * cell copies conduct only in an open access window until the latch is set
-xr0 rd_acc rd_acc_b vdd vss rq_inv
+xr0 rd_acc rd_acc_b vdd vss rq_inv_x2
 xr1 fire rd_acc_b run vdd vss rq_nor2
 
 * driver for eight amplifier tails, their isolation gates and the spine wire
-xop sae fire_b vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=0.18 ad=4.872 as=4.872 pd=34.18 ps=34.18
+* gated by the window, so sae falls as the window closes and not once the ramp has
+* recovered; falling 1.5 ns later at ss it left the low latch node to share its charge with
+* the sense line too close to the next read, which then read 118 in place of 168 mV
+xopw sae_src rd_acc_b vdd vdd sky130_fd_pr__pfet_01v8 w=33.6 l=0.18 ad=9.744 as=9.744 pd=67.78 ps=67.78
+xop sae fire_b sae_src vdd sky130_fd_pr__pfet_01v8 w=16.8 l=0.18 ad=4.872 as=4.872 pd=34.18 ps=34.18
 xon sae fire_b vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18
+xonw sae rd_acc_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends rq_sae_timer
