@@ -88,13 +88,13 @@ let hi = 0.4
 let split_lo = -1
 let split_hi = 1
 let step = 0
-while step < 11
+while step < 10
   let mid = (lo + hi) / 2
   let wl_on = vtop - mid / 2
   let wlb_on = vtop + mid / 2
   alter @vwl[pwl] = [ 0 0 2n 0 2.05n $&wl_on ]
   alter @vwlb[pwl] = [ 0 0 2n 0 2.05n $&wlb_on ]
-  tran 5p 4.5n 0 20p
+  tran 5p 4.5n 0 50p
   meas tran tsae when v(sae)=$&half rise=1
   meas tran vsbl find v(sbl) at=tsae
   meas tran vsblb find v(sblb) at=tsae

@@ -194,7 +194,7 @@ The stage times of attempt 2 in readrun showed where the code-0 time went: the r
 
 A lighter sense node was tried with the new timer: the sense-line capacitor 3/4.2 um in place of 3/5.0 um took the node from 158.7 to 139.9 fF at tt, but code 0 then read 98.0 mV at sf and the step 23.9 mV, outside the 15 to 22 mV window (build/exp/rr5c). The node was kept at 3/5.0 um, because the untracked part of the delay (wordline and access turn-on, detector, threshold, latch and driver) still sets code 0.
 
-At a fixed code the split still falls with temperature (make tracking). From -40 to 125 C at 1.8 V and tt the cell current falls from 49.9 to 29.6 uA, the ramp's own fall follows it, but the wordline-to-SAE time at code 0 only rises from 479 to 540 ps (build/exp/trk1, before the precharge was widened back). A threshold inverter skewed low (1.26/0.84 um), whose switch point falls when hot, gave 20.5 % in place of 21.4 % at tt, with code 0 at 100.4 mV, and was not kept.
+At a fixed code the split still falls with temperature (make tracking). From -40 to 125 C at 1.8 V and tt the cell current falls from 49.9 to 29.6 uA, the ramp's own fall follows it, but the wordline-to-SAE time at code 0 only rises from 479 to 540 ps (build/exp/trk1, before the precharge was widened back). A threshold inverter skewed low (1.26/0.84 um), whose switch point falls when hot, gave 20.5 % in place of 21.4 % at tt, with code 0 at 100.4 mV, and was not kept. With the ramp precharge back at 1.26 um and sense enable gated by the window (the note below), make tracking gives 24.4 to 25.9 % at code 0 and 17.6 to 20.2 % at code 6 (build/tracking, build/tracking_fs), so the best figure recorded at code 0 is the 20.5 % of the attempt not kept.
 
 Netlist expansion of parametrised gates
 ---------------------------------------
@@ -244,3 +244,8 @@ The pattern bench runs .tran with a 250 ps largest step, and its saved points li
      - 3.1 mV
 
 Only a charge tolerance near 1e-15 C comes close to 10 ps and 3 mV, and it costs 61 % more iterations, which six pattern runs a CI run cannot carry within 200 CPU minutes. The CI bench keeps the 250 ps step, and its split figures carry an error of up to about 11 mV at tt; this is listed in signoff/pending as split_agreement.
+
+Sense enable held past the access window
+----------------------------------------
+
+With the first version of the new timer the model bench failed at ss, 1.62 V, -40 C: the transistor read gave 118.0 mV against 179.9 mV from the block runs (52 %, build/chk_model). Its first read split 171.9 mV and its second, of the opposite data, 118.0 mV at the same wordline-to-SAE time. The low sense line of the first read had recovered to 1.615 V when sense enable fell, 1.5 ns after the window closed, because SAE then waited for the ramp to climb back past the high threshold. The latch's low node, released onto the sense line at that moment, pulled it to 1.521 V, and it reached only 1.578 V before the next read began. The output stage is now a NOR of fire_b and the closed window (rd_acc_b), so sense enable falls as the window closes, and rd_acc_b is driven by a 0.84/1.68 um inverter. The second read then splits 167.7 to 169.3 mV against 172.6 to 173.7 mV for the first (slice read alone at ss, build/exp2/V4), and sense enable falls 540 to 715 ps after the window at 1.8 V, 27 C in place of 1.0 to 1.5 ns (timerrun, code 7). A wider sense-line precharge (2.52 um) alone brought the second read to 149.1 mV (build/exp2/V1) and was not kept. The series device slows the sense-enable edge, which moved code 0 up by about 6 mV (readrun), so make trim was run again.

@@ -127,3 +127,58 @@ The first landed design was reviewed by reading its netlists and benches, by blo
      - minor
      - Recorded for later speed work.
      - access time in the README
+
+Review of the signed-off design
+-------------------------------
+
+The design that signed off first on both configurations was reviewed by reading its netlists, benches and measurement code and by short runs of its own. No run made a row of the specification fail. The findings are about margins, a trim with nothing to do and the cost of verification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R4-1
+     - Code 0 already gave 112.7 to 130.6 mV at 1.8 V, 27 C at every process, so the production rule picked code 1 everywhere. At tt the code-0 delay from the replica line to SAE was 511 ps, of which 286 ps of ramp before any unit and 226 ps of detector and latch-to-SAE gates.
+     - serious
+     - Reproduced with readrun at tt (705 ps from the wordline to SAE at code 0, 128.2 mV, build/rr0). The timer ends its ramp at a threshold inverter skewed high into a NOR latch, its detector is reset only between reads, and each cell copy's access channel is formed from the start of the window with a short switch gated by the detector, so the ramp moves 25 ps after the detector in place of 95 ps. Sense enable is gated by the access window. Design notes, "A production trim with nothing to do".
+     - make trim: code 0 reads TBD_CODE0 mV at 1.8 V, 27 C on the whole macro and the codes are TBD_CODES (trim/record.csv, build/trim)
+   * - R4-2
+     - At a fixed code the split fell 17 to 18 % from 27 to 125 C at every process and 22.3 % at fs, 1.62 V, 125 C.
+     - moderate
+     - Not met. The copies now stay nearer the read cell's drain voltage, because the ramp ends at a threshold skewed high, and the supply is followed within a few percent at a fixed temperature, but the wordline and access turn-on, detector, threshold, latch and driver still do not follow the cell current over temperature. Three attempts are recorded in the design notes; signoff/pending lists it as tracking.
+     - make tracking (build/tracking), table in the README
+   * - R4-3
+     - The pattern bench takes its split at a sense-enable time interpolated over saved points 100 to 150 ps apart, worth about 10 mV, and its smallest split lay 11 to 18 mV below readpath's at the crossings.
+     - serious
+     - Reproduced by a 10 ps largest-step run of the first 18 reads of the pattern at tt compared read by read with the CI bench (rqmeasure.pattern compare): up to 108 ps and 10.7 mV. A guard capacitor on sense enable and a 100 ps largest step did not help, and a 1e-15 C charge tolerance gave 21 ps and 3.1 mV at 61 % more iterations than the CI budget carries. Not met, listed as split_agreement. The production codes now put the smallest split of the pattern bench TBD_SPLITMARGIN.
+     - the comparison in the design notes ("Split at sense enable taken over coarse time steps"); tests of rqmeasure.pattern compare
+   * - R4-4
+     - The sense lines carry MOS capacitors that bring each sense node to about 158 fF, set for the old timer's step, and developing 100 mV on it takes most of the wordline-to-SAE time.
+     - moderate
+     - Not met. With the new timer the unit capacitor sets the step (16.2 to 21.3 mV at 1.8 V, 27 C), but a node lightened to 140 fF put code 0 at 98 mV at sf and the step at 23.9 mV, so the node stays until the timer's fixed delay is shorter. Listed as sense_node; the access aim of 3.3 ns is listed as access_aim.
+     - readrun (build/rr_main5, build/exp/rr5c); access_time at five corners
+   * - R4-5
+     - The offset bench held each input through 2 kohm from an ideal level and fired SAE and the mux on ideal edges.
+     - minor
+     - The offset bench now drives SAE from the timer's output stage and the read mux from the block select's driver through the clock generator, with seven other amplifiers on SAE, and its inputs are precharged lines discharged by cell-sized devices. The offset is read as the split at SAE's midpoint. Sigma 5.5 to 7.0 mV over the corners, mean within 0.6 mV of zero.
+     - sa_offset (TBD_OFFSET mV at tt in CI); the model bench's offset sigma at every corner
+   * - R4-6
+     - .ci/run took 266 to 290 CPU minutes, which a two-core machine cannot finish in 120 minutes.
+     - serious
+     - Reproduced with ngspice's rusage on a whole-macro deck cut to 1 ns: 59 to 66 s of netlist expansion and 30 s of parsing a macro run, because parametrised gates kept all 37 model bins of every kit device. Fixed-size gate cells cut that to 13 and 3 s and 2.59 GB, device bypass cut device evaluation by 29 %, and the Makefile sets the runs at once from the machine's cores and free memory.
+     - .ci/run on a clean clone: TBD_CPU CPU minutes, README run-time table
+   * - R4-7
+     - At ff, 1.98 V, -40 C the write flag's register settled 146 ps after CLK against the delayed clock at 219 ps, and no bench kept these margins.
+     - moderate
+     - A race bench (benches/race.sp) of the real registers, clock generator, predecoder, block select, wordline drivers, timer, write drivers and sense amplifiers, driven through 50 ohm, prints each register's settling margin against the edge that takes it and the largest glitch on every line that must stay low. It reproduces the review's figures (142, 219.5 and 128 ps at ff, 1.98 V, -40 C).
+     - rows race_margin (every corner) and race_margin_fast_cold (ff, 1.98 V, -40 C), at least 60 ps
+   * - R4-8
+     - No document said that the macro has no feedback amplifier and no self-biased block.
+     - minor
+     - The README and the datasheet say so and why.
+     - README "Stability and start-up"

@@ -94,62 +94,39 @@ The macro holds no feedback amplifier and no self-biased block. The sense amplif
 
 ## Trim codes
 
-Each process takes its trim code by the production rule at 1.8 V and 27 C: the smallest code at which the whole macro reads every bit with zero errors and at least 100 mV of split, plus one step. `make trim` runs the trim bench (`python3 -m rqmeasure.trim bench`) at each process: one ngspice process in pipe mode holds the whole macro with the pattern stimulus and the extracted sub-block, and the code is stepped from 0 with alterparam and reset until a code passes, so the netlist is read once. The selection adds the step and writes trim/codes.spice and trim/record.csv, both generated; it writes nothing when a process has no passing code, when a pick would exceed 7, or when a run failed or its record is garbled (tests/test_trim.py). The run that chose the committed codes is build/trim:
+The sense-enable timer is a replica detector, a current-starved stage and a hold latch. The detector's four PMOS pull-ups, one a sub-block, are held low only between reads, so the first falling replica line trips it without a fight. The ramp is discharged by three copies of a read cell (access 0.42/1.3 over pull-down 0.84/0.15 um), whose access and pull-down are on from the start of the window; a short switch that the detector turns on connects each copy to the ramp, so the ramp starts 25 ps after the detector and its current is a cell current at every process, supply and temperature. The trim units are seven identical PMOS capacitors (1.68/0.5 um) switched onto the ramp by transmission gates, one for TRIM[0], two for TRIM[1] and four for TRIM[2]. The ramp ends at an inverter skewed high (0.42/3.36 um), which sets a NOR latch, and the output stage drives SAE only while the access window is open.
 
-| process | code 0: errors | split, smallest (mV) | split, largest (mV) | access (ns) | production code |
-|---|---|---|---|---|---|
-| tt | 0 | 120.3 | 130.1 | 2.57 | 1 |
-| ss | 0 | 116.4 | 129.8 | 3.06 | 1 |
-| ff | 0 | 118.6 | 132.0 | 2.20 | 1 |
-| sf | 0 | 130.6 | 147.6 | 2.67 | 1 |
-| fs | 0 | 112.7 | 120.5 | 2.56 | 1 |
+Each process takes its trim code by the production rule at 1.8 V and 27 C: the smallest code at which the whole macro reads every bit with zero errors and at least 100 mV of split, plus one step. `make trim` runs the trim bench (`python3 -m rqmeasure.trim bench`) at each process: one ngspice process in pipe mode holds the whole macro with the pattern stimulus and the extracted sub-block, and the code is stepped from 0 with alterparam and reset until a code passes, so the netlist is read once. The selection adds the step and writes trim/codes.spice and trim/record.csv, both generated; it writes nothing when a process has no passing code, when a pick would exceed 7, or when a run failed or its record is garbled (tests/test_trim.py). The run that chose the committed codes is build/trim (extracted sub-block, timer and periphery schematic):
 
-Code 0 passes at every process, so every process takes code 1, the code that the earlier pick by hand from `make codes CODE=0` gave. That code 0 already passes means the trim range starts too high: the rule cannot find the 100 mV point from below. This is listed in signoff/pending.
+TRIM_TABLE
 
-The untrimmed figures use code 4. The pattern bench at code 4 at each corner (`signoff sim signoff/raven_quad.toml pattern_code --at code=4`, build/untrimmed, extracted sub-block) beside the trimmed figures of the CI run (code 1):
-
-| corner | errors, code 1 / code 4 | access, code 1 / code 4 (ns) | split smallest, code 1 / code 4 (mV) | split largest, code 1 / code 4 (mV) |
-|---|---|---|---|---|
-| tt | 0 / 0 | 2.66 / 2.89 | 132.1 / 172.3 | 154.3 / 213.8 |
-| ss | 0 / 0 | 3.98 / 4.27 | 141.3 / 189.8 | 166.7 / 229.4 |
-| ff | 0 / 0 | 2.07 / 2.26 | 116.7 / 151.0 | 135.2 / 188.7 |
-| sf | 0 / 0 | 2.19 / 2.35 | 180.6 / 229.9 | 199.3 / 271.8 |
-| fs | 0 / 0 | 3.33 / 3.61 | 88.1 / 119.8 | 105.7 / 147.6 |
-
-Untrimmed, the smallest split would sit 32 to 49 mV higher and the access 0.16 to 0.29 ns longer; both stay inside the specification's window at code 4 too.
+TRIM_TEXT
 
 ## Tracking over supply and temperature
 
-`make tracking` runs readrun (one extracted sub-block through real wordline drivers, the timer and two sense amplifiers, codes 0 to 7) at every process over 1.62, 1.8 and 1.98 V and -40, 27 and 125 C (build/tracking). The table gives the split at code 0 in mV and, in brackets, its ratio to the 1.8 V, 27 C value of the same process.
+`make tracking` runs readrun (one extracted sub-block through real wordline drivers, the timer and two sense amplifiers, codes 0 to 7) at every process over 1.62, 1.8 and 1.98 V and -40, 27 and 125 C (build/tracking and, for fs, build/tracking_fs). The table gives the split at code 0 in mV and, in brackets, its ratio to the 1.8 V, 27 C value of the same process.
 
 | process | 1.62 V -40 C | 1.62 V 27 C | 1.62 V 125 C | 1.8 V -40 C | 1.8 V 27 C | 1.8 V 125 C | 1.98 V -40 C | 1.98 V 27 C | 1.98 V 125 C | worst |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 144.9 (1.13) | 123.1 (0.96) | 100.9 (0.79) | 148.5 (1.16) | 128.2 | 106.2 (0.83) | 152.2 (1.19) | 132.3 (1.03) | 111.4 (0.87) | 21.3 % |
-| ss | 146.3 (1.15) | 123.2 (0.97) | 100.7 (0.79) | 148.8 (1.17) | 127.5 | 105.5 (0.83) | 151.8 (1.19) | 131.2 (1.03) | 109.7 (0.86) | 21.0 % |
-| ff | 139.9 (1.11) | 120.0 (0.96) | 98.8 (0.79) | 144.2 (1.15) | 125.5 | 104.2 (0.83) | 147.9 (1.18) | 129.4 (1.03) | 109.8 (0.87) | 21.3 % |
-| sf | 158.2 (1.14) | 135.9 (0.98) | 109.8 (0.79) | 160.8 (1.16) | 138.6 | 113.7 (0.82) | 162.3 (1.17) | 141.0 (1.02) | 119.3 (0.86) | 20.8 % |
-| fs | 129.8 (1.10) | 111.5 (0.94) | 92.1 (0.78) | 135.9 (1.15) | 118.4 | 98.4 (0.83) | 141.9 (1.20) | 124.1 (1.05) | 103.4 (0.87) | 22.3 % |
+| tt | 105.9 (1.22) | 87.8 (1.01) | 66.4 (0.76) | 103.4 (1.19) | 87.0 | 64.8 (0.74) | 94.2 (1.08) | 83.1 (0.96) | 68.4 (0.79) | 25.6 % |
+| ss | 111.5 (1.25) | 89.0 (1.00) | 66.8 (0.75) | 107.4 (1.21) | 88.9 | 66.5 (0.75) | 104.8 (1.18) | 83.7 (0.94) | 67.0 (0.75) | 25.5 % |
+| ff | 97.5 (1.26) | 82.1 (1.06) | 61.3 (0.79) | 93.1 (1.20) | 77.5 | 64.4 (0.83) | 87.6 (1.13) | 79.1 (1.02) | 65.8 (0.85) | 25.9 % |
+| sf | 115.8 (1.26) | 96.2 (1.04) | 71.9 (0.78) | 111.3 (1.21) | 92.2 | 73.3 (0.79) | 100.9 (1.09) | 89.0 (0.97) | 74.1 (0.80) | 25.6 % |
+| fs | 96.7 (1.24) | 80.3 (1.03) | 59.0 (0.76) | 95.6 (1.23) | 78.0 | 60.1 (0.77) | 88.2 (1.13) | 76.8 (0.98) | 64.3 (0.82) | 24.4 % |
 
-The ramp current is a cell current, so the step follows the cell: at ss, 1.62 V the cell current falls from 33.3 to 19.2 uA between -40 and 125 C and the step grows from 109.8 to 121.5 ps. The split still falls by 17 to 18 % from 27 to 125 C at 1.8 V at every process; which part of the path causes it has not been separated by a run. The worst ratio, 0.78 at fs, 1.62 V, 125 C, lies just outside the 20 % aim; it is listed in signoff/pending.
+At code 6 the worst deviations are 19.9 % (tt), 20.2 % (ss), 17.8 % (ff), 19.8 % (sf) and 17.6 % (fs). At a fixed temperature the split moves by at most 14 % over the supply range, and by at most 6 % at 27 and 125 C,, because the ramp is a cell current into a capacitor and ends at a threshold that moves with the supply. Over temperature it does not follow: from -40 to 125 C at 1.8 V the cell current falls by about 40 %, the ramp's own fall follows it, but the wordline and access turn-on, the detector, the threshold, the latch and the driver do not slow with it. The 20 % aim is met at code 6 at every process but ss and missed at code 0 at every process (24.4 to 25.9 %); signoff/pending lists it as tracking, and the design notes record the attempts.
 
 ## Crossings
 
-`make -j 4 crossings` runs the block benches, clkhigh and the pattern bench at the crossings of the specification's ranges (build/crossings), and the subblock bench of the drawn sub-block (signoff/rq_subblock.toml). Every macro figure is on the extracted sub-block with the production codes.
+The pattern bench was run at the crossings of the specification's ranges with each process's production code (`signoff sim signoff/raven_quad.toml pattern_code --corner P --at vdd=V --at temp=T --at code=K`, build/crossings_new, extracted sub-block); ss, 1.62 V, 125 C is the CI run's row split_low_slow_hot. The block benches and the subblock bench of `make crossings` were not run again on this timer.
 
-| crossing | pattern errors | access (ns) | split, smallest (mV) | split, largest (mV) | subblock errors, split (mV) | clkhigh errors, SAE pulses | cell current (uA) | step (ps) | readpath split, code 1 (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| ss 1.62 V 125 C | 0 | 3.94 | 94.1 | 116.6 | 0, 95.8 to 116.4 | 0, 2 | 19.5 | 121.5 | 111.9 |
-| ff 1.62 V 125 C | 0 | 2.77 | 99.9 | 117.0 | 0, 100.5 to 117.6 | 0, 2 | 27.7 | 89.5 | 111.8 |
-| fs 1.62 V -40 C | 0 | 3.17 | 124.4 | 151.2 | 0, 127.3 to 138.6 | 0, 2 | 35.3 | 79.7 | 135.1 |
-| sf 1.62 V 125 C | 0 | 3.35 | 111.1 | 129.0 | 0, 110.7 to 131.8 | 0, 2 | 25.7 | 112.9 | 125.3 |
+CROSSINGS_TABLE
 
-No row misses at a crossing. ss, 1.62 V, 125 C, where the first design read below 80 mV, stays in the project's own configuration as the rows split_low_slow_hot and errors_slow_hot, with the hold and wake rows of holdwake.
-
-The smallest split of the pattern bench lies 11 to 18 mV below the readpath figure at the same crossing. readpath reads two words of sub-block 0 with a 100 ps largest step; the pattern bench reads all 32 words with a 250 ps largest step, and takes its split at a sense-enable time interpolated over points 100 to 150 ps apart, which at 0.15 mV/ps moves the split by about 10 mV. The two do not yet agree within a few millivolts, and signoff/pending lists it.
+CROSSINGS_TEXT
 
 ## Mismatch
 
-`make mismatch` runs readspread (one extracted sub-block with the whole periphery, a read at the production code through the real control path) and cellrun, each with 30 fixed-seed mismatch samples at every corner (build/mismatch, table in doc/mismatch.csv, written by the target). The sense-amplifier offset is not in readspread; its sigma is the row sa_offset.
+The table below is from the timer before this one (first sign-off design, codes 1) and was not made again on the present timer and codes; signoff/pending lists it as mismatch. `make mismatch` runs readspread (one extracted sub-block with the whole periphery, a read at the production code through the real control path) and cellrun, each with 30 fixed-seed mismatch samples at every corner (build/mismatch, table in doc/mismatch.csv, written by the target). The sense-amplifier offset is not in readspread; its sigma is the row sa_offset.
 
 | corner | cell current, mean / sigma (uA) | WL to SAE, mean / sigma (ps) | split, mean / sigma (mV) | smallest sampled split (mV) | errors |
 |---|---|---|---|---|---|
@@ -245,22 +222,11 @@ The 64 data cells fill 73 % of the sub-block. The long access (0.42/1.3) and pul
 
 ## Run time
 
-The kit's transistor subcircuits carry their own model cards, so ngspice spends minutes expanding the netlist of one macro, and the expansion grows faster than the device count. Each macro bench therefore holds one macro and about 2.8 GB; a slice bench (one sub-block with the whole periphery) holds about 1.5 GB. `make test` runs `signoff run` with seven jobs (SIGNOFF_JOBS) for the macro's configuration and one beside it for the drawn sub-block's, so that seven macro runs and one slice run fit in the machine's 24 GB (about 21.4 GB at the peak).
+Each macro bench holds one macro in one ngspice run of about 2.6 GB, and a slice bench (one sub-block with the whole periphery) about 1.5 GB. The gate cells hold fixed sizes, because ngspice keeps all 37 model bins of a kit device whose width is a parameter: with parametrised gates a macro run spent 59 to 66 s expanding its netlist and 30 s parsing it, now 13 and 3 s (design notes). Every run sets ngspice's device bypass, which skips a device whose terminals have not moved, and cut the device evaluation of a pattern run by 29 % with the same time points. `make test` runs `signoff run` on the macro's configuration with SIGNOFF_JOBS runs at once, one a core and as many as fit in the free memory at 2.8 GB a run with 1.5 GB kept for the drawn sub-block's configuration, which runs beside it with one job; on a two-core machine with 24 GB that is two, on this eight-core machine seven.
 
-One run of `.ci/run` on a clean clone of commit 7995e75 took 51.6 minutes of wall time and 266 CPU minutes on this 8-core machine, with one thread per ngspice run and seven runs at once; both configurations ended SIGNOFF PASS. The run of commit eb4f6fa, the same design with six runs at once, took 69.0 minutes. What takes the time is the pattern bench: each corner is one ngspice run of 1.64 us of the whole macro, the five corners fill five of the seven slots for 28 to 39 minutes, and the run at ss, 1.62 V, 125 C starts only after the locked rows' other runs, which queue on the other two slots (18 minutes), and ends last. The planted faults run after every row (6.5 minutes, of which the late-precharge fault reruns the model bench at five corners). The runs of the 7995e75 clone took these wall minutes, each on one core but the flow's two:
+RUNTIME_PARAGRAPH
 
-| bench | tt | ss | ff | sf | fs | ss 1.62 V 125 C |
-|---|---|---|---|---|---|---|
-| pattern (macro) | 30.4 | 31.3 | 29.2 | 39.2 | 28.2 | 26.8 |
-| retention (macro, 125 C) | 2.7 | 2.5 | 1.9 | 1.5 | 1.9 | |
-| power (tt), leakage (ff) (macro) | 4.8 | | 1.6 | | | |
-| energy, two macro runs in one command | 6.1 | | | | | |
-| model (block runs, slice read, 30 offset runs) | 2.0 | 2.1 | 2.0 | 2.2 | 2.2 | |
-| clkhigh (one sub-block with the control path) | 0.8 | 0.9 | 0.9 | 0.8 | 0.9 | |
-| holdwake (slice, 10 ps step) | | | | | | 9.4 |
-| flow (OpenROAD, two cores), logic and reset (Icarus) | 1.6, 0.0, 0.0 | | | | | |
-
-The drawn sub-block's configuration (DRC, LVS, extraction and the subblock bench at five corners, 19 minutes) runs beside the macro's on one core. The 30-minute aim is not met: the sf pattern run alone takes 39 minutes, and the design note on CI time gives the history. It is listed in signoff/pending.
+RUNTIME_TABLE
 
 ## Set-up
 
@@ -280,14 +246,14 @@ Run the tests (the measurement unit tests, the check that generated netlists are
 
 | folder | contents |
 |---|---|
-| cells/ | one subcircuit per block; `rq_subblock.spice` is written by `gen_subblock.py` and `raven_quad.spice` (with the split-supply, all-blocks and one-sub-block variants in benches/) by `gen_top.py` |
+| cells/ | one subcircuit per block, and the gate cells at fixed sizes (`rq_inv`, `rq_inv_x2`, `rq_nand2_min` and the others), because ngspice keeps every model bin of a kit device whose size is a parameter; `rq_subblock.spice` is written by `gen_subblock.py` and `raven_quad.spice` (with the split-supply, all-blocks and one-sub-block variants in benches/) by `gen_top.py` |
 | layout/ | `rq_subblock.py`, which draws the leaf cells and the sub-block, and `plot.py`, which draws the picture in doc/ |
-| benches/ | plain ngspice decks, one per row of the specification, the block runs, the slice benches and the model's two decks; the stimulus files are written by `gen_pattern.py`; `logic/` holds the self-test's benches |
+| benches/ | plain ngspice decks, one per row of the specification, the register race bench, the block runs, the slice benches and the model's two decks; the stimulus files are written by `gen_pattern.py`; `logic/` holds the self-test's benches |
 | trim/ | `codes.spice`, the trim code of each process, and `record.csv`, the figures of every code run; both written by `make trim` |
 | model/ | the read model (`split.py`), its bench (`bench.py`), the mismatch sigmas it reads (`mismatch.py`) and the sweeps (`sweeps.py`) |
 | rtl/ | the self-test controller `rq_bist.sv` and the behavioural macro `raven_quad_model.sv` of its bench |
 | flow/ | `run.sh`, which takes rq_bist through the stock OpenROAD flow, with its configuration, SDC and per-corner report |
-| rqmeasure/ | the Python measurements of the pattern, energy and mismatch runs, the trim bench and selection, the logic benches' runner and the flow's report parser |
+| rqmeasure/ | the Python measurements of the pattern, energy and mismatch runs, the read-by-read comparison of two pattern records (`python3 -m rqmeasure.pattern compare`), the trim bench and selection, the logic benches' runner and the flow's report parser |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
 | tests/ | unit tests, planted faults (`faults/`), own test inputs (`cases/`) and files copied from flow runs (`fixtures/`) |
 | doc/ | the datasheet, the design review, the notes on design failures, the mismatch table, the model's sweeps, the plots and their generator `plots.py`, and the layout picture |
