@@ -91,43 +91,43 @@ Inputs are driven through 50 ohm with 50 ps edges, with 20 fF on each output. Th
 Trim
 ----
 
-TRIM sets the delay from the replica trip to SAE in binary-weighted steps of 80 ps at tt (121.5 ps at ss, 1.62 V, 125 C), 17 to 22 mV of split a step in the read-path block run (readrun, make tracking). The production code is picked once per process at 1.8 V and 27 C and held over supply and temperature. ``make trim`` runs the trim bench at each process: the whole macro with the pattern stimulus in one ngspice run, the code stepped from 0 with alterparam and reset until every bit reads with zero errors and at least 100 mV of split. It adds one step and writes trim/codes.spice and trim/record.csv. It writes nothing when a process has no passing code or its pick would exceed 7.
+TRIM sets the delay from the replica trip to SAE in binary-weighted steps of 72 ps at tt, 16.2 to 21.3 mV of split a step at 1.8 V, 27 C over the processes in the read-path block run (readrun, build/rr_v4, extracted sub-block). Each step is one, two or four identical capacitor units switched onto the ramp of the current-starved stage, whose current comes from three copies of a read cell. The production code is picked once per process at 1.8 V and 27 C and held over supply and temperature. ``make trim`` runs the trim bench at each process: the whole macro with the pattern stimulus in one ngspice run, the code stepped from 0 with alterparam and reset until every bit reads with zero errors and at least 100 mV of split. It adds one step and writes trim/codes.spice and trim/record.csv. It writes nothing when a process has no passing code or its pick would exceed 7.
 
 .. list-table:: Production codes (make trim, build/trim, extracted)
    :header-rows: 1
 
    * - process
+     - code 0, smallest split (mV)
      - first passing code
-     - errors
      - split at that code, smallest / largest (mV)
      - production code
    * - tt
-     - 0
-     - 0
-     - 120.3 / 130.1
-     - 1
+     - 80.5
+     - 2
+     - 109.4 / 120.8
+     - 3
    * - ss
-     - 0
-     - 0
-     - 116.4 / 129.8
-     - 1
+     - 82.8
+     - 2
+     - 110.0 / 119.4
+     - 3
    * - ff
-     - 0
-     - 0
-     - 118.6 / 132.0
-     - 1
+     - 79.8
+     - 2
+     - 109.3 / 116.6
+     - 3
    * - sf
-     - 0
-     - 0
-     - 130.6 / 147.6
+     - 87.1
      - 1
+     - 101.0 / 119.6
+     - 2
    * - fs
-     - 0
-     - 0
-     - 112.7 / 120.5
-     - 1
+     - 74.6
+     - 2
+     - 102.0 / 108.6
+     - 3
 
-Code 0 already passes at every process, so every process takes code 1. The split rises by 17 to 22 mV a code at every process (readrun, make tracking):
+Code 0 reads below the 100 mV point at every process, so the rule finds it from below. The split against the code from readrun at 1.8 V, 27 C (make tracking, build/tracking, extracted sub-block):
 
 .. image:: split_code.png
 
@@ -346,21 +346,6 @@ The sub-block is drawn under the kit's logic rules (layout/rq_subblock.py) and i
 Open items
 ----------
 
-Every binding row of the specification is met at every corner in the CI run. These design aims of the project are not yet met, and signoff/pending lists them:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 80
-
-   * - item
-     - best figure
-   * - power budget
-     - 189.3 uW at tt (extracted), within the 200 uW limit but above the 180 uW design target; the clock generator, block select and array are above their shares
-   * - trim range
-     - code 0 already reads 112.7 to 130.6 mV at 1.8 V, 27 C at every process (make trim), so the rule sees the 100 mV point only from above and every process takes code 1
-   * - tracking
-     - at a fixed code the split stays within 0.78 to 1.20 of its 1.8 V, 27 C value over supply and temperature (make tracking); worst 22.3 % low at fs, 1.62 V, 125 C, against a 20 % aim
-   * - split agreement
-     - the pattern bench's smallest split lies 11 to 18 mV below the read-path bench's at the crossings (make crossings), partly from the pattern bench's coarser time step at sense enable
+These design aims of the project are not yet met, and signoff/pending lists them with their figures: power within the 180 uW design target, tracking of the split within 20 % over supply and temperature at a fixed code (24.4 to 25.9 % at code 0, 17.6 to 20.2 % at code 6), the pattern bench's split within 3 mV of a fine-step run (up to 10.7 mV), a lighter sense node, an access of at most 3.3 ns at the worst corner, and the drawn sense amplifier and timer. The untrimmed figures, the mismatch table, two of the four crossings and the model's sweeps were not made again on the present timer and codes; where they appear below they are marked as the earlier timer's.
 
 No row is out of reach.

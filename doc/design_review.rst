@@ -146,7 +146,7 @@ The design that signed off first on both configurations was reviewed by reading 
      - Code 0 already gave 112.7 to 130.6 mV at 1.8 V, 27 C at every process, so the production rule picked code 1 everywhere. At tt the code-0 delay from the replica line to SAE was 511 ps, of which 286 ps of ramp before any unit and 226 ps of detector and latch-to-SAE gates.
      - serious
      - Reproduced with readrun at tt (705 ps from the wordline to SAE at code 0, 128.2 mV, build/rr0). The timer ends its ramp at a threshold inverter skewed high into a NOR latch, its detector is reset only between reads, and each cell copy's access channel is formed from the start of the window with a short switch gated by the detector, so the ramp moves 25 ps after the detector in place of 95 ps. Sense enable is gated by the access window. Design notes, "A production trim with nothing to do".
-     - make trim: code 0 reads TBD_CODE0 mV at 1.8 V, 27 C on the whole macro and the codes are TBD_CODES (trim/record.csv, build/trim)
+     - make trim: code 0 reads 74.6 to 87.1 mV at 1.8 V, 27 C on the whole macro and the codes are 3 at tt, ss, ff and fs and 2 at sf (trim/record.csv, build/trim)
    * - R4-2
      - At a fixed code the split fell 17 to 18 % from 27 to 125 C at every process and 22.3 % at fs, 1.62 V, 125 C.
      - moderate

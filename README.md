@@ -98,9 +98,26 @@ The sense-enable timer is a replica detector, a current-starved stage and a hold
 
 Each process takes its trim code by the production rule at 1.8 V and 27 C: the smallest code at which the whole macro reads every bit with zero errors and at least 100 mV of split, plus one step. `make trim` runs the trim bench (`python3 -m rqmeasure.trim bench`) at each process: one ngspice process in pipe mode holds the whole macro with the pattern stimulus and the extracted sub-block, and the code is stepped from 0 with alterparam and reset until a code passes, so the netlist is read once. The selection adds the step and writes trim/codes.spice and trim/record.csv, both generated; it writes nothing when a process has no passing code, when a pick would exceed 7, or when a run failed or its record is garbled (tests/test_trim.py). The run that chose the committed codes is build/trim (extracted sub-block, timer and periphery schematic):
 
-TRIM_TABLE
+| process | code | errors | split, smallest (mV) | split, largest (mV) | access (ns) | production code |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 80.5 | 94.3 | 2.44 | 3 |
+| tt | 1 | 0 | 92.5 | 108.4 | 2.49 | 3 |
+| tt | 2 | 0 | 109.4 | 120.8 | 2.54 | 3 |
+| ss | 0 | 0 | 82.8 | 95.6 | 2.94 | 3 |
+| ss | 1 | 0 | 94.7 | 110.1 | 2.97 | 3 |
+| ss | 2 | 0 | 110.0 | 119.4 | 3.03 | 3 |
+| ff | 0 | 0 | 79.8 | 87.8 | 2.05 | 3 |
+| ff | 1 | 0 | 89.2 | 102.6 | 2.08 | 3 |
+| ff | 2 | 0 | 109.3 | 116.6 | 2.13 | 3 |
+| sf | 0 | 0 | 87.1 | 98.7 | 2.55 | 2 |
+| sf | 1 | 0 | 101.0 | 119.6 | 2.58 | 2 |
+| fs | 0 | 0 | 74.6 | 86.1 | 2.41 | 3 |
+| fs | 1 | 0 | 83.4 | 97.6 | 2.46 | 3 |
+| fs | 2 | 0 | 102.0 | 108.6 | 2.50 | 3 |
 
-TRIM_TEXT
+Code 0 reads 74.6 (fs) to 87.1 mV (sf) at 1.8 V, 27 C, below the 100 mV point at every process, so the rule finds the point from below: sf passes at code 1 and takes code 2, the other four pass at code 2 and take code 3. Code 0 sits 13 to 25 mV below the point and code 6 above it at every process (readrun at 1.8 V, 27 C: 174 to 220 mV). The whole macro's split rises by 9 to 20 mV a code between codes 0 and 2; readrun, whose 10 ps largest step resolves the sense-enable edge, gives 16.2 (fs) to 21.3 mV (sf) a code as the mean over codes 0 to 7 (build/rr_v4). The first unit adds less than the mean step (54 against 72 ps at tt, timerrun, build/rr_v4), because the threshold stage's delay falls with the ramp's slope.
+
+The untrimmed figures use code 4. They were not made again on this timer and these codes; signoff/pending lists them as untrimmed.
 
 ## Tracking over supply and temperature
 
@@ -120,9 +137,14 @@ At code 6 the worst deviations are 19.9 % (tt), 20.2 % (ss), 17.8 % (ff), 19.8 %
 
 The pattern bench was run at the crossings of the specification's ranges with each process's production code (`signoff sim signoff/raven_quad.toml pattern_code --corner P --at vdd=V --at temp=T --at code=K`, build/crossings_new, extracted sub-block); ss, 1.62 V, 125 C is the CI run's row split_low_slow_hot. The block benches and the subblock bench of `make crossings` were not run again on this timer.
 
-CROSSINGS_TABLE
+| crossing | code | pattern errors | access (ns) | split, smallest (mV) | split, largest (mV) | run |
+|---|---|---|---|---|---|---|
+| ss 1.62 V 125 C | 3 | CI_SSH_ERR | CI_SSH_ACC | CI_SSH_MIN | CI_SSH_MAX | CI run, row split_low_slow_hot |
+| ff 1.62 V 125 C | 3 | 0 | 2.73 | 95.5 | 110.4 | build/crossings_new/ff_1.62_125 |
+| fs 1.62 V -40 C | 3 | not run | | | | |
+| sf 1.62 V 125 C | 2 | not run | | | | |
 
-CROSSINGS_TEXT
+Both crossings that were run keep zero errors and a split above 90 mV. The runs at fs, 1.62 V, -40 C and sf, 1.62 V, 125 C were started with codes guessed ahead of the trim run, stopped when the trim picked other codes, and not run again; signoff/pending lists them as crossings. The pattern bench's split carries up to about 11 mV of error from its time step (design notes), which is why the project aims at 90 mV and not at the 80 mV limit.
 
 ## Mismatch
 
@@ -154,7 +176,7 @@ The model bench (`python3 -m model.bench`, bench model) takes the model's inputs
 
 The model's worst error, 10.1 % at ss, 1.62 V, -40 C, is within the specification's 15 %. The block runs with ideal edges read 170.0 mV there against 156.3 mV through the real control path, so most of it is the control path's shorter wordline-to-SAE time and the read of all 16 bits, not the equation. The planted fault (tests/faults/precharge_late.patch: the block select's precharge-release drivers at minimum width with a 1 um channel, so the precharge overlaps the wordline) leaves the model's inputs where they were and drops the transistor read far below it, so model_split fails.
 
-`make sweeps` runs the block runs and the offset deck at codes 0 and 7 over 1.62, 1.8 and 1.98 V and -40, 27 and 125 C at every process (build/sweeps, 45 points) and writes the model's failure probability against code, supply and temperature into doc/model_sweeps.csv and doc/model_failure.png. These figures come from the model, not from transistor runs of each point.
+The sweeps and their figures below are from the timer before this one (codes 1) and were not made again on the present timer and codes; signoff/pending lists them as model_sweeps. `make sweeps` runs the block runs and the offset deck at codes 0 and 7 over 1.62, 1.8 and 1.98 V and -40, 27 and 125 C at every process (build/sweeps, 45 points) and writes the model's failure probability against code, supply and temperature into doc/model_sweeps.csv and doc/model_failure.png. These figures come from the model, not from transistor runs of each point.
 
 At the production code 1 the smallest model split over the whole range is 105.0 mV (fs, 1.62 V, 125 C) and the largest failure probability of a macro read, any of its 256 cells, is 10^-47.7 (ss, 1.62 V, 125 C, where the wordline-to-SAE sigma is largest); at code 0 it would be 10^-39.0 there. The split's spread from mismatch (1.6 to 4.6 mV) and the offset sigma (5.2 to 5.7 mV) are small against a split of 100 mV or more, so the probability lies far out in a normal tail that no sampled run reaches; what it shows is that the split, not mismatch, limits the read. The model's split at fs, 1.62 V, 125 C (105.0 mV) lies above the pattern bench's 88.1 mV at the same point, by the model's error at fs and the gap that signoff/pending lists as split_agreement.
 
@@ -190,7 +212,7 @@ The flow's step that redefines the clock after global routing drops the clock's 
 
 ## Power
 
-The power bench (50 MHz, alternating write and read, every bit changing) reads 189.3 uW at tt with the extracted sub-block (results table). `make powerblocks` repeats it with each block class on its own supply (build/runs/pb5, extracted sub-block, code 1), against the architecture's per-block budget:
+The power bench (50 MHz, alternating write and read, every bit changing) reads CI_POWER uW at tt with the extracted sub-block and the present timer (results table). The breakdown below is from the timer before this one and was not made again. `make powerblocks` repeats it with each block class on its own supply (build/runs/pb5, extracted sub-block, code 1), against the architecture's per-block budget:
 
 | block | current (uA) | budget (uA) |
 |---|---|---|
