@@ -227,7 +227,7 @@ A read of bit 0 at tt, code 1 (the model bench's transistor read, extracted): th
 Read model and failure probability
 ----------------------------------
 
-The read model (model/, a Python model, not a circuit simulation) takes the split as the cell's read current times the development time over the sense-node capacitance, split = I_cell t_dev / C_sense. t_dev runs from the point where the cell current reaches half its value to SAE at the applied code, less the lag of the shared sense line behind the local bitline through the read mux. A bit fails when its split falls short of the sense amplifier's offset; the split's spread comes from the cell-current and wordline-to-SAE sigmas of make mismatch (doc/mismatch.csv), the offset's from the offset deck under the 30 sign-off seeds. A read fails when any of its 8 bits does, the macro when any of its 256 cells does.
+The read model (model/, a Python model, not a circuit simulation) takes the split as the cell's read current times the development time over the sense-node capacitance, split = I_cell t_dev / C_sense. t_dev runs from the point where the cell current reaches half its value to SAE at the applied code, less the lag of the shared sense line behind the local bitline through the read mux. A bit fails when its split falls short of the sense amplifier's offset; the split's spread comes from the cell-current and wordline-to-SAE sigmas and the offset's from the offset bench, each over 30 fixed-seed samples at the corner (make mismatch, doc/mismatch.csv). A read fails when any of its 8 bits does, the macro when any of its 256 cells does.
 
 The model bench takes the inputs at each corner from block runs with ideal control edges on the extracted sub-block and compares the model with the smallest split of a transistor read through the real clock generator, block select and precharge (CI run eb4f6fa, extracted sub-block):
 

@@ -243,9 +243,86 @@ The pattern bench runs .tran with a 250 ps largest step, and its saved points li
      - 21 ps
      - 3.1 mV
 
-Only a charge tolerance near 1e-15 C comes close to 10 ps and 3 mV, and it costs 61 % more iterations, which six pattern runs a CI run cannot carry within 200 CPU minutes. The CI bench keeps the 250 ps step, and its split figures carry an error of up to about 11 mV at tt; this is listed in signoff/pending as split_agreement.
+Only a charge tolerance near 1e-15 C comes close to 10 ps and 3 mV, and it costs 61 % more iterations, which six pattern runs a CI run cannot carry within 200 CPU minutes. The CI bench keeps the default charge tolerance, and its split figures carry an error of up to about 11 mV at tt; this is listed in signoff/pending as split_agreement. The note on the CI's CPU budget below compares more settings.
 
 Sense enable held past the access window
 ----------------------------------------
 
 With the first version of the new timer the model bench failed at ss, 1.62 V, -40 C: the transistor read gave 118.0 mV against 179.9 mV from the block runs (52 %, build/chk_model). Its first read split 171.9 mV and its second, of the opposite data, 118.0 mV at the same wordline-to-SAE time. The low sense line of the first read had recovered to 1.615 V when sense enable fell, 1.5 ns after the window closed, because SAE then waited for the ramp to climb back past the high threshold. The latch's low node, released onto the sense line at that moment, pulled it to 1.521 V, and it reached only 1.578 V before the next read began. The output stage is now a NOR of fire_b and the closed window (rd_acc_b), so sense enable falls as the window closes, and rd_acc_b is driven by a 0.84/1.68 um inverter. The second read then splits 167.7 to 169.3 mV against 172.6 to 173.7 mV for the first (slice read alone at ss, build/exp2/V4), and sense enable falls 540 to 715 ps after the window at 1.8 V, 27 C in place of 1.0 to 1.5 ns (timerrun, code 7). A wider sense-line precharge (2.52 um) alone brought the second read to 149.1 mV (build/exp2/V1) and was not kept. The series device slows the sense-enable edge, which moved code 0 up by about 6 mV (readrun), so make trim was run again.
+
+CI over its CPU budget after the new timer
+------------------------------------------
+
+``.ci/run`` on a clean clone of 00a38d1 ended SIGNOFF PASS on both configurations but took 238.7 CPU minutes (235.2 user, 3.6 system, from the shell's ``times``) in 54 minutes on this eight-core machine, against 200. The run folders give the split: the six pattern runs took 142 minutes of ngspice (about 23.7 each), the model bench 17 minutes and the same bench again under the late-precharge fault 17, the subblock bench 17, and every other bench 2 to 8. Of each model run, 157 of 203 s at tt went to the 30 mismatch seeds of the offset deck.
+
+A 330 ns cut of the pattern deck at tt with signoff's start-up file spent 11 s expanding its netlist and 273 s in the transient (18,929 Newton iterations over 3714 time points, of which 551 were rejected; device evaluation 182 s, factorisation 51 s), and it took the same with two runs at once as with six, so the time is the solver's and not the machine's. Raising itl4 changed nothing, so the rejected points are the error control's and not failed Newton steps.
+
+The solver settings were then compared on the first 415 ns of the pattern (32 writes, the priming read and 17 timed reads) against the same deck with a 10 ps largest step, read by read (rqmeasure.pattern compare, tt, code 3, extracted sub-block, CI deck of 00a38d1, build/exp/solver):
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - Newton iterations
+     - CPU (s)
+     - largest sense-enable difference
+     - largest split difference
+   * - 10 ps largest step (reference)
+     -
+     - 2110
+     -
+     -
+   * - 250 ps largest step, as in CI
+     - 25,475
+     - 381
+     - 137 ps
+     - 10.2 mV
+   * - chgtol 1e-15 C
+     - 44,900
+     - 648
+     - 21 ps
+     - 4.0 mV
+   * - chgtol 1e-15 C, trtol 20, 1 ns
+     - 25,868
+     - 375
+     - 118 ps
+     - 13.7 mV
+   * - chgtol 1e-15 C, trtol 40, 2 ns
+     - 19,630
+     - 273
+     - 167 ps
+     - 21.4 mV
+   * - chgtol 1e-15 C, reltol 3e-3
+     - 25,532
+     - 373
+     - 109 ps
+     - 10.7 mV
+   * - chgtol 1e-15 C, reltol 5e-3
+     - 21,059
+     - 291
+     - 200 ps
+     - 21.9 mV
+   * - chgtol 1e-13 C
+     -
+     - 212
+     - 149 ps
+     - 28.4 mV
+   * - trtol 14
+     -
+     - 256
+     - 227 ps
+     - 25.5 mV
+   * - 1 ns largest step
+     - 24,520
+     - 354
+     - 139 ps
+     - 10.8 mV
+   * - 1 ns largest step, vntol 1e-5 V, abstol 1e-11 A
+     - 23,957
+     - 330
+     - 137 ps
+     - 9.0 mV
+
+Every setting that loosens the error control (trtol, reltol, chgtol) moves the sense-enable edge by 100 to 300 ps and the split by up to 28 mV, so the timer's ramp and threshold are what the error control must follow; only the tighter charge tolerance comes close to the 10 ps reference, at 70 % more CPU. The largest step and the Newton tolerances only thin the points between accesses: a 1 ns largest step with vntol 1e-5 V and abstol 1e-11 A takes 13 % less CPU and leaves the error where it was (9.0 mV against 10.2 mV). The pattern and subblock benches now use these settings. The trim bench keeps its own (250 ps, default tolerances), because trim/record.csv comes from it.
+
+The model bench no longer runs the offset deck under 30 seeds at each corner. It takes the offset sigma, like the cell-current and wordline-to-SAE sigmas, from the 30 fixed-seed samples of make mismatch at the corner (doc/mismatch.csv, where make mismatch now runs the offset bench as well); the sweeps still run the offset deck at each of their points, and the row sa_offset still runs its 30 samples at tt in CI. That takes about 13 minutes from each of the two model runs.

@@ -2,10 +2,11 @@
 
 Run as a signoff command bench (bench "model"). It simulates the block runs
 that give the model its inputs (read current, sense-node capacitance, replica
-trip and wordline to sense enable, with ideal control edges), the offset
-bench's own deck under the sign-off mismatch seeds, and a short read of one
-sub-block through the real clock generator, block select and precharge. It
-prints the model's split against the transistors' smallest split.
+trip and wordline to sense enable, with ideal control edges) and a short
+read of one sub-block through the real clock generator, block select and
+precharge. It prints the model's split against the transistors' smallest
+split. The mismatch sigmas of the failure probability, the offset's among
+them, are those that make mismatch recorded at the corner (doc/mismatch.csv).
 """
 
 import math
@@ -157,8 +158,7 @@ def main():
                             (BENCHES / "model_read.spice").read_text()))
         code = figures(read_log, ["applied_code"], "transistor read")["applied_code"]
         transistors = read_splits(read_log)
-        sigma_offset = offset_sigma(folder, header, netlist)
-        spread = mismatch.spread(corner, sigma_offset)
+        spread = mismatch.spread(corner)
     except MeasurementError as error:
         print(f"model.bench: {error}", file=sys.stderr)
         return 1
@@ -177,7 +177,7 @@ def main():
     print(f"block_split_mv = {blocks['block_split_mv']:.2f}")
     print(f"model_split_mv = {model:.2f}")
     print(f"transistor_split_mv = {transistors:.2f}")
-    print(f"offset_sigma_mv = {sigma_offset:.3f}")
+    print(f"offset_sigma_mv = {spread.offset_mv:.3f}")
     print(f"log10_fail_per_read = {log10_read_failure(path, spread):.1f}")
     print(f"log10_fail_per_macro = {log10_macro_failure(path, spread):.1f}")
     print(f"split_error_pct = {error_pct(model, transistors):.2f}")

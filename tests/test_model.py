@@ -125,6 +125,8 @@ readspread,tt,wl_sae_ps,30,770,8.5,740,780
 readspread,ss,i_cell_ua,30,34,0.7,32,35
 readspread,ss,wl_sae_ps,30,1080,25,1015,1125
 cellrun,tt,i_cell_ua,30,40,0.5,39,41
+offset,tt,offset_mv,30,0.2,6.1,-12,14
+offset,ss,offset_mv,30,-0.4,7.3,-15,16
 """
 
 
@@ -137,6 +139,20 @@ def test_mismatch_sigmas(tmp_path):
         mismatch.sigmas("ff", record)
     with pytest.raises(MeasurementError, match="missing"):
         mismatch.sigmas("tt", tmp_path / "none.csv")
+
+
+def test_mismatch_offset_and_spread(tmp_path):
+    record = tmp_path / "mismatch.csv"
+    record.write_text(MISMATCH)
+    assert mismatch.offset_sigma("tt", record) == 6.1
+    assert mismatch.offset_sigma("ss", record) == 7.3
+    assert mismatch.spread("ss", record) == Spread(0.7, 25.0, 7.3)
+    record.write_text(MISMATCH.replace("offset,ss,offset_mv,30,-0.4,7.3", "offset,ss,offset_mv,30,-0.4,seven"))
+    with pytest.raises(MeasurementError, match="unparsed"):
+        mismatch.offset_sigma("ss", record)
+    record.write_text("\n".join(line for line in MISMATCH.splitlines() if not line.startswith("offset,tt")))
+    with pytest.raises(MeasurementError, match="offset"):
+        mismatch.spread("tt", record)
 
 
 POINT = {"i_cell_ua": 40.0, "c_sense_ff": 160.0, "lag_ps": 100.0,

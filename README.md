@@ -117,7 +117,15 @@ Each process takes its trim code by the production rule at 1.8 V and 27 C: the s
 
 Code 0 reads 74.6 (fs) to 87.1 mV (sf) at 1.8 V, 27 C, below the 100 mV point at every process, so the rule finds the point from below: sf passes at code 1 and takes code 2, the other four pass at code 2 and take code 3. Code 0 sits 13 to 25 mV below the point and code 6 above it at every process (readrun at 1.8 V, 27 C: 174 to 220 mV). The whole macro's split rises by 9 to 20 mV a code between codes 0 and 2; readrun, whose 10 ps largest step resolves the sense-enable edge, gives 16.2 (fs) to 21.3 mV (sf) a code as the mean over codes 0 to 7 (build/rr_v4). The first unit adds less than the mean step (54 against 72 ps at tt, timerrun, build/rr_v4), because the threshold stage's delay falls with the ramp's slope.
 
-The untrimmed figures use code 4. They were not made again on this timer and these codes; signoff/pending lists them as untrimmed.
+The untrimmed figures use code 4, the middle of the range. They come from the pattern bench at code 4 at each corner (`signoff sim signoff/raven_quad.toml pattern_code --corner P --at code=4`, build/untrimmed_a, _b and _c, extracted sub-block), run with the 250 ps largest step and default tolerances that the pattern bench used before its solver settings changed (design notes):
+
+| corner | errors | access (ns) | split, smallest (mV) | split, largest (mV) |
+|---|---|---|---|---|
+| tt | 0 | 2.70 | 134.5 | 162.1 |
+| ss | 0 | 4.16 | 158.2 | 188.6 |
+| ff | 0 | 2.06 | 121.9 | 142.3 |
+| sf | 0 | 2.20 | 172.7 | 205.4 |
+| fs | 0 | 3.39 | 100.2 | 120.6 |
 
 ## Tracking over supply and temperature
 
@@ -148,21 +156,21 @@ Both crossings that were run keep zero errors and a split above 90 mV. The runs 
 
 ## Mismatch
 
-The table below is from the timer before this one (first sign-off design, codes 1) and was not made again on the present timer and codes; signoff/pending lists it as mismatch. `make mismatch` runs readspread (one extracted sub-block with the whole periphery, a read at the production code through the real control path) and cellrun, each with 30 fixed-seed mismatch samples at every corner (build/mismatch, table in doc/mismatch.csv, written by the target). The sense-amplifier offset is not in readspread; its sigma is the row sa_offset.
+`make mismatch` runs readspread (one extracted sub-block with the whole periphery, a read at the production code through the real control path), cellrun and the offset bench, each with 30 fixed-seed mismatch samples at every corner (build/mismatch, table in doc/mismatch.csv, written by the target). The model bench takes its mismatch sigmas from that table. Figures of the present timer and codes:
 
-| corner | cell current, mean / sigma (uA) | WL to SAE, mean / sigma (ps) | split, mean / sigma (mV) | smallest sampled split (mV) | errors |
-|---|---|---|---|---|---|
-| tt | 39.9 / 0.78 | 767.6 / 8.5 | 140.0 / 2.5 | 133.6 | 0 |
-| ss | 33.8 / 0.69 | 1082 / 25.3 | 153.7 / 4.4 | 141.2 | 0 |
-| ff | 44.1 / 1.00 | 624.9 / 8.9 | 125.0 / 3.3 | 120.0 | 0 |
-| sf | 71.4 / 0.97 | 613.4 / 10.0 | 182.3 / 4.6 | 171.7 | 0 |
-| fs | 21.1 / 0.51 | 995.0 / 13.0 | 100.7 / 1.6 | 98.1 | 0 |
+| corner | cell current, mean / sigma (uA) | WL to SAE, mean / sigma (ps) | split, mean / sigma (mV) | smallest sampled split (mV) | errors | offset, mean / sigma (mV) |
+|---|---|---|---|---|---|---|
+| tt | 40.6 / 0.97 | 716.1 / 15.5 | 128.1 / 3.7 | 118.0 | 0 | 1.8 / 6.76 |
+| ss | 33.5 / 0.75 | 1048 / 32.7 | 147.9 / 6.2 | 136.6 | 0 | 1.9 / 6.61 |
+| ff | 42.7 / 1.25 | 581.6 / 11.1 | 114.1 / 3.0 | 108.7 | 0 | 1.4 / 6.89 |
+| sf | 70.3 / 1.25 | 504.1 / 8.0 | 139.3 / 3.8 | 131.2 | 0 | 1.8 / 6.81 |
+| fs | 21.3 / 0.45 | 972.1 / 20.5 | 97.9 / 2.6 | 93.6 | 0 | 1.6 / 6.56 |
 
-The split is the smaller of the eight bits of a read. cellrun gives the cell current alone (tt 40.2 / 0.51 uA, fs 21.6 / 0.30 uA) and the replica trip (tt 79.2 / 0.33 ps).
+The split is the smaller of the eight bits of a read. The smallest sampled split is at least 90 mV at every corner (93.6 mV at fs). The offset's mean plus and minus three sigma lies within -19.3 and 22.3 mV at every corner. cellrun gives the cell current alone (tt 40.2 / 0.51 uA, fs 21.6 / 0.30 uA) and the replica trip (tt 79.1 / 0.33 ps). Each run is a transistor simulation with the extracted sub-block and the periphery's schematic.
 
 ## Read model
 
-model/ is a Python model of the read (model/split.py). The selected cell discharges its side of the sense line with its read current from the time the wordline turns it on until SAE, so the split is I_cell t_dev / C_sense. The development time t_dev runs from the point where the cell current reaches half its value to SAE, at the applied code, less the lag of the shared sense line behind the local bitline through the read mux. A bit is read wrong when its split falls short of the sense amplifier's offset. Split and offset are taken as normal: the split's sigma comes from the cell-current sigma and the wordline-to-SAE sigma of make mismatch, the offset sigma from the offset bench's own deck under the 30 sign-off mismatch seeds. A read fails when any of its 8 bits does, the macro when any of its 256 cells does.
+model/ is a Python model of the read (model/split.py). The selected cell discharges its side of the sense line with its read current from the time the wordline turns it on until SAE, so the split is I_cell t_dev / C_sense. The development time t_dev runs from the point where the cell current reaches half its value to SAE, at the applied code, less the lag of the shared sense line behind the local bitline through the read mux. A bit is read wrong when its split falls short of the sense amplifier's offset. Split and offset are taken as normal: the split's sigma comes from the cell-current sigma and the wordline-to-SAE sigma, and the offset sigma from the offset bench, each over 30 fixed-seed mismatch samples at the corner in make mismatch (doc/mismatch.csv). The sweeps run the offset deck under the same 30 seeds at each of their points. A read fails when any of its 8 bits does, the macro when any of its 256 cells does.
 
 The model bench (`python3 -m model.bench`, bench model) takes the model's inputs at each corner from block runs with ideal control edges (benches/model_blocks.spice: one extracted sub-block with real wordline drivers, timer and sense amplifier), and compares the model's split with the smallest of 16 bits of a short transistor read of one sub-block through the real registers, clock generator, block select and precharge (benches/model_read.spice, two reads at the production code). A fault in the control path therefore moves the transistors and leaves the model where it was. Figures of the CI run (eb4f6fa, extracted sub-block):
 
@@ -212,21 +220,21 @@ The flow's step that redefines the clock after global routing drops the clock's 
 
 ## Power
 
-The power bench (50 MHz, alternating write and read, every bit changing) reads CI_POWER uW at tt with the extracted sub-block and the present timer (results table). The breakdown below is from the timer before this one and was not made again. `make powerblocks` repeats it with each block class on its own supply (build/runs/pb5, extracted sub-block, code 1), against the architecture's per-block budget:
+The power bench (50 MHz, alternating write and read, every bit changing) reads CI_POWER uW at tt with the extracted sub-block (results table). `make powerblocks` repeats it with each block class on its own supply (build/runs/pb7, extracted sub-block, production code 3), against the architecture's per-block budget:
 
 | block | current (uA) | budget (uA) |
 |---|---|---|
-| input registers, fifteen | 9.66 | 10 |
-| clock generator | 16.64 | 14 |
-| block select | 14.01 | 9 |
-| SAE timer | 8.67 | 11 |
-| sense amplifiers, eight | 15.24 | 16 |
-| write drivers, eight | 12.96 | 17 |
-| output latches with the 20 fF loads | 7.48 | 8.5 |
-| sub-blocks, wordline drivers, predecoder | 11.56 + 8.56 + 0.36 = 20.48 | 14 |
-| total | 105.14 uA, 189.3 uW | about 100 uA, 180 uW |
+| input registers, fifteen | 9.67 | 10 |
+| clock generator | 16.66 | 14 |
+| block select | 13.99 | 9 |
+| SAE timer | 12.97 | 11 |
+| sense amplifiers, eight | 14.59 | 16 |
+| write drivers, eight | 12.99 | 17 |
+| output latches with the 20 fF loads | 7.61 | 8.5 |
+| sub-blocks, wordline drivers, predecoder | 11.48 + 8.56 + 0.36 = 20.41 | 14 |
+| total | 108.87 uA, 195.97 uW | about 100 uA, 180 uW |
 
-With the schematic sub-block the same breakdown gives 177.9 uW (build/runs/pb6, `signoff sim --schematic`): the drawn bitlines, wordlines and dummy wordlines add 11.4 uW, in the sub-blocks (+2.3 uA), wordline drivers (+2.2 uA) and block select (+1.0 uA). The total meets the 200 uW limit; the clock generator, the block select and the array stay above their budgets, and the 180 uW target is listed in signoff/pending. doc/design_notes.rst records the attempts.
+The timer draws 4.3 uA more than the first timer (8.67 uA, build/runs/pb5), because its output stage, the NOR of the latch and the closed window that drives SAE into the eight amplifiers, switches two wide series PMOS devices (33.6 and 16.8 um) every read. With the first timer and the schematic sub-block the total was 177.9 uW (build/runs/pb6); the drawn bitlines, wordlines and dummy wordlines add 11.4 uW. The total meets the 200 uW limit by 4 uW. The clock generator, the block select, the timer and the array stay above their budgets, and the 180 uW target is listed in signoff/pending. doc/design_notes.rst records the attempts.
 
 ## Area
 
