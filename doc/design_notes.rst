@@ -326,3 +326,5 @@ The solver settings were then compared on the first 415 ns of the pattern (32 wr
 Every setting that loosens the error control (trtol, reltol, chgtol) moves the sense-enable edge by 100 to 300 ps and the split by up to 28 mV, so the timer's ramp and threshold are what the error control must follow; only the tighter charge tolerance comes close to the 10 ps reference, at 70 % more CPU. The largest step and the Newton tolerances only thin the points between accesses: a 1 ns largest step with vntol 1e-5 V and abstol 1e-11 A takes 13 % less CPU and leaves the error where it was (9.0 mV against 10.2 mV). The pattern and subblock benches now use these settings. The trim bench keeps its own (250 ps, default tolerances), because trim/record.csv comes from it.
 
 The model bench no longer runs the offset deck under 30 seeds at each corner. It takes the offset sigma, like the cell-current and wordline-to-SAE sigmas, from the 30 fixed-seed samples of make mismatch at the corner (doc/mismatch.csv, where make mismatch now runs the offset bench as well); the sweeps still run the offset deck at each of their points, and the row sa_offset still runs its 30 samples at tt in CI. That takes about 13 minutes from each of the two model runs.
+
+``.ci/run`` on a clean clone of 1855f91, with both changes, ended SIGNOFF PASS on both configurations and took 208.4 CPU minutes in 38.7 minutes. The model runs fell from 17 to 6 minutes and the faulted model runs from 17 to 5, but every other bench took 10 to 20 % longer than in the run of 00a38d1, the six pattern runs 139.5 minutes in place of 142.2, so the machine's speed took back what the pattern bench's settings saved. The budget is still missed by 4 %, and signoff/pending lists it as ci_time with the three attempts (gate cells and bypass, the offset sigma from make mismatch, the pattern bench's step and Newton tolerances). A cheaper pattern bench needs either fewer time points at the same accuracy, which no setting tried here gives, or a split measured by some other means than the sense-enable crossing of a coarse transient.

@@ -155,8 +155,8 @@ The design that signed off first on both configurations was reviewed by reading 
    * - R4-3
      - The pattern bench takes its split at a sense-enable time interpolated over saved points 100 to 150 ps apart, worth about 10 mV, and its smallest split lay 11 to 18 mV below readpath's at the crossings.
      - serious
-     - Reproduced by a 10 ps largest-step run of the first 18 reads of the pattern at tt compared read by read with the CI bench (rqmeasure.pattern compare): up to 108 ps and 10.7 mV. A guard capacitor on sense enable and a 100 ps largest step did not help, and a 1e-15 C charge tolerance gave 21 ps and 3.1 mV at 61 % more iterations than the CI budget carries. Not met, listed as split_agreement. The production codes now put the smallest split of the pattern bench TBD_SPLITMARGIN.
-     - the comparison in the design notes ("Split at sense enable taken over coarse time steps"); tests of rqmeasure.pattern compare
+     - Reproduced by a 10 ps largest-step run of the first 18 reads of the pattern at tt compared read by read with the CI bench (rqmeasure.pattern compare): up to 108 ps and 10.7 mV. A guard capacitor on sense enable and a 100 ps largest step did not help, and a 1e-15 C charge tolerance gave 21 ps and 3.1 mV at 61 % more iterations than the CI budget carries. Eleven further solver settings on 415 ns of the pattern showed that every looser error control moves sense enable by 100 to 300 ps, and that only the charge tolerance reaches about 20 ps (4.0 mV, 70 % more CPU). The bench now runs a 1 ns largest step with looser Newton tolerances, 9.0 mV and 137 ps from the reference at 13 % less CPU. Not met, listed as split_agreement. The production codes put the smallest split of the pattern bench at 86.0 mV (fs) in the CI run of 1855f91, 91.4 mV at ss, 1.62 V, 125 C and 95.5 to 124.5 mV at the other crossings, so fs stays below the 90 mV aim (split_margin).
+     - the comparisons in the design notes ("Split at sense enable taken over coarse time steps" and "CI over its CPU budget after the new timer", build/exp/solver); tests of rqmeasure.pattern compare
    * - R4-4
      - The sense lines carry MOS capacitors that bring each sense node to about 158 fF, set for the old timer's step, and developing 100 mV on it takes most of the wordline-to-SAE time.
      - moderate
@@ -165,13 +165,13 @@ The design that signed off first on both configurations was reviewed by reading 
    * - R4-5
      - The offset bench held each input through 2 kohm from an ideal level and fired SAE and the mux on ideal edges.
      - minor
-     - The offset bench now drives SAE from the timer's output stage and the read mux from the block select's driver through the clock generator, with seven other amplifiers on SAE, and its inputs are precharged lines discharged by cell-sized devices. The offset is read as the split at SAE's midpoint. Sigma 5.5 to 7.0 mV over the corners, mean within 0.6 mV of zero.
-     - sa_offset (TBD_OFFSET mV at tt in CI); the model bench's offset sigma at every corner
+     - The offset bench now drives SAE from the timer's output stage and the read mux from the block select's driver through the clock generator, with seven other amplifiers on SAE, and its inputs are precharged lines discharged by cell-sized devices. The offset is read as the split at SAE's midpoint. Sigma 6.6 to 6.9 mV over the corners, mean 1.4 to 1.9 mV (make mismatch, 30 samples at each corner).
+     - sa_offset (6.76 mV at tt in CI); make mismatch at every corner (doc/mismatch.csv), from which the model bench takes its offset sigma
    * - R4-6
      - .ci/run took 266 to 290 CPU minutes, which a two-core machine cannot finish in 120 minutes.
      - serious
-     - Reproduced with ngspice's rusage on a whole-macro deck cut to 1 ns: 59 to 66 s of netlist expansion and 30 s of parsing a macro run, because parametrised gates kept all 37 model bins of every kit device. Fixed-size gate cells cut that to 13 and 3 s and 2.59 GB, device bypass cut device evaluation by 29 %, and the Makefile sets the runs at once from the machine's cores and free memory.
-     - .ci/run on a clean clone: TBD_CPU CPU minutes, README run-time table
+     - Reproduced with ngspice's rusage on a whole-macro deck cut to 1 ns: 59 to 66 s of netlist expansion and 30 s of parsing a macro run, because parametrised gates kept all 37 model bins of every kit device. Fixed-size gate cells cut that to 13 and 3 s and 2.59 GB, device bypass cut device evaluation by 29 %, and the Makefile sets the runs at once from the machine's cores and free memory. With the new timer the run took 238.7 CPU minutes (00a38d1), 142 of them in the six pattern runs and 26 in the offset seeds of the two model runs. The model bench now takes its offset sigma from make mismatch, and the pattern and subblock benches thin their points between accesses (design notes).
+     - .ci/run on a clean clone of 1855f91: 208.4 CPU minutes in 38.7 minutes on eight cores, README run-time table; not met against 200, listed as ci_time
    * - R4-7
      - At ff, 1.98 V, -40 C the write flag's register settled 146 ps after CLK against the delayed clock at 219 ps, and no bench kept these margins.
      - moderate

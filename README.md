@@ -36,22 +36,22 @@ Raven-Quad is a synchronous single-port SRAM hard macro of 32 words by 8 bits on
 
 Every figure below names the run that made it. "Extracted" means that the sub-block is simulated from the netlist extracted from its drawn layout, with the periphery on its schematic. The limits are the specification's.
 
-The table comes from `signoff run signoff/raven_quad.toml` and `signoff run signoff/rq_subblock.toml` inside `.ci/run` on a clean clone of commit eb4f6fa, at the five corners of the locked limits (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.98 V -40 C, fs 1.62 V 125 C), with the extracted sub-block and the production codes of trim/codes.spice (code 1 at every process). "Worst" is the worst corner. Both configurations end SIGNOFF PASS: every row of the specification is met at every corner, the faults fail their rows, and the drawn sub-block is clean in DRC and matches in LVS. Only a last line of SIGNOFF PASS from `signoff run` is signed off; signoff/pending still lists the project's own design aims that are not met, which are not rows of the specification.
+The table comes from `signoff run signoff/raven_quad.toml` and `signoff run signoff/rq_subblock.toml` inside `.ci/run` on a clean clone of commit 1855f91, at the five corners of the locked limits (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.98 V -40 C, fs 1.62 V 125 C), with the extracted sub-block and the production codes of trim/codes.spice (code 3 at tt, ss, ff and fs, code 2 at sf). "Worst" is the worst corner. Both configurations end SIGNOFF PASS: every row of the specification is met at every corner, the faults fail their rows, and the drawn sub-block is clean in DRC and matches in LVS. Only a last line of SIGNOFF PASS from `signoff run` is signed off; signoff/pending still lists the project's own design aims that are not met, which are not rows of the specification.
 
 | row | limit | tt | ss | ff | sf | fs | worst | status |
 |---|---|---|---|---|---|---|---|---|
 | errors, all 256 bits, three patterns (pattern) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| access time, CLK to Q, 20 fF (pattern) | at most 6 ns | 2.66 | 3.98 | 2.07 | 2.19 | 3.33 | 3.98 ns | met |
-| split at sense enable, smallest (pattern) | at least 80 mV | 132.1 | 141.3 | 116.7 | 180.6 | 88.1 | 88.1 mV | met |
-| split at sense enable, largest (pattern) | at most 300 mV | 154.3 | 166.7 | 135.2 | 199.3 | 105.7 | 199.3 mV | met |
+| access time, CLK to Q, 20 fF (pattern) | at most 6 ns | 2.62 | 3.99 | 1.99 | 2.09 | 3.21 | 3.99 ns | met |
+| split at sense enable, smallest (pattern) | at least 80 mV | 120.6 | 146.1 | 107.0 | 136.9 | 86.0 | 86.0 mV | met |
+| split at sense enable, largest (pattern) | at most 300 mV | 140.3 | 170.0 | 122.3 | 154.6 | 103.6 | 170.0 mV | met |
 | read SNM at 1.62 V, worse of -40 and 125 C, bitcell schematic (snm) | at least 130 mV | 467.5 | 480.8 | 451.7 | 419.4 | 505.3 | 419.4 mV | met |
-| sense-amplifier offset sigma, 30 seeds, amplifier schematic (offset) | at most 12 mV | 5.62 | | | | | 5.62 mV | met |
-| power, 50 MHz, alternating write and read (power) | at most 200 uW | 189.3 | | | | | 189.3 uW | met |
-| standby leakage, 1.98 V, 125 C (leakage) | at most 25 uA | | | 1.33 | | | 1.33 uA | met |
-| read energy against all sub-blocks enabled, stretch (energy) | at most 65 % | 54.6 | | | | | 54.6 % | met |
+| sense-amplifier offset sigma, 30 seeds, amplifier schematic (offset) | at most 12 mV | 6.76 | | | | | 6.76 mV | met |
+| power, 50 MHz, alternating write and read (power) | at most 200 uW | 196.0 | | | | | 196.0 uW | met |
+| standby leakage, 1.98 V, 125 C (leakage) | at most 25 uA | | | 1.50 | | | 1.50 uA | met |
+| read energy against all sub-blocks enabled, stretch (energy) | at most 65 % | 56.5 | | | | | 56.5 % | met |
 | retention at 1.2 V, 125 C, stretch (retention) | 0 errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | drawn sub-block alone, extracted, three patterns (subblock) | 0 errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| model split against the transistors (model) | at most 15 % | 2.12 | 10.11 | 6.23 | 0.02 | 4.13 | 10.11 % | met |
+| model split against the transistors (model) | at most 15 % | 2.40 | 8.50 | 13.16 | 13.90 | 2.16 | 13.90 % | met |
 | self-test bench failures, no corner (logic) | 0 | 0 | | | | | 0 | met |
 | outputs unknown after reset, no corner (reset) | 0 | 0 | | | | | 0 | met |
 | route and antenna violations, rq_bist (flow) | 0 | 0 | | | | | 0 | met |
@@ -65,13 +65,15 @@ The project's own rows, from the same run:
 |---|---|---|---|
 | clock_high_errors: read, write and read back with 1 us of CLK high (clkhigh) | 0 | 0 at every corner | one extracted sub-block with the real control path |
 | clock_high_sae_pulses: sense-enable pulses in the two held reads (clkhigh) | exactly 2 | 2 at every corner | same |
-| split_low_slow_hot (pattern) | at least 80 mV | 94.1 mV | ss, 1.62 V, 125 C |
+| split_low_slow_hot (pattern) | at least 80 mV | 91.4 mV | ss, 1.62 V, 125 C |
 | errors_slow_hot (pattern) | 0 | 0 | ss, 1.62 V, 125 C |
-| cen_hold_sae_shift (holdwake) | at most 0.25 trim step | 0.043 step (5.3 ps of 123.8 ps) | ss, 1.62 V, 125 C |
-| wake_sae_shift (holdwake) | at most 0.25 trim step | 0.070 step (8.7 ps of 123.8 ps) | ss, 1.62 V, 125 C |
+| cen_hold_sae_shift (holdwake) | at most 0.25 trim step | 0.015 step (1.9 ps of 123.1 ps) | ss, 1.62 V, 125 C |
+| wake_sae_shift (holdwake) | at most 0.25 trim step | 0.029 step (3.6 ps of 123.1 ps) | ss, 1.62 V, 125 C |
 | holdwake_errors (holdwake) | 0 | 0 | ss, 1.62 V, 125 C |
+| race_margin: register settling against the edge that takes it (race) | at least 60 ps | 101.8 (tt), 129.7 (ss), 91.9 (ff), 96.7 (sf), 110.8 ps (fs) | the real registers, clock generator, block select and drivers |
+| race_margin_fast_cold (race) | at least 60 ps | 75.7 ps | ff, 1.98 V, -40 C |
 
-The pattern bench writes and reads the checkerboard (even words 0x55, odd words 0xAA), its inverse, and a pass with a different value in every word, and it checks a read of opposite data right after a write in each sub-block. A read takes 4.78 pJ, against 8.75 pJ for the same macro with every sub-block enabled (energy at tt). The smallest split, 88.1 mV at fs, is the production code's: code 1 is what the rule gives at 1.8 V, 27 C (trim codes below). The leakage and retention benches start from the checkerboard in every cell and write one word before the hold (doc/design_notes.rst); with 32 writes, on commit 153f61a, leakage read 1.54 uA. The three planted faults of this configuration each fail their row in the same run: the bitcell with its pull-down and access sizes swapped (read_snm), the precharge released late, overlapping the wordline (model_split), and the self-test comparing the inverse pass against the true pattern (logic_bench); the drawn sub-block with a missing contact fails lvs in signoff/rq_subblock.toml. Open items are listed in signoff/pending with their reasons and figures.
+The pattern bench writes and reads the checkerboard (even words 0x55, odd words 0xAA), its inverse, and a pass with a different value in every word, and it checks a read of opposite data right after a write in each sub-block. A read takes 5.10 pJ, against 9.03 pJ for the same macro with every sub-block enabled (energy at tt). The smallest split, 86.0 mV at fs, is the production code's: code 3 is what the rule gives for fs at 1.8 V, 27 C (trim codes below), and fs loses about a fifth of its split when hot at low supply. It meets the 80 mV limit but not the project's 90 mV aim, and signoff/pending lists it as split_margin. In every race run the largest glitch on a line that must stay low (the write enables, the write mux, the read and access windows and the block lines) stays below 2.7 mV. The leakage and retention benches start from the checkerboard in every cell and write one word before the hold (doc/design_notes.rst). The three planted faults of this configuration each fail their row in the same run: the bitcell with its pull-down and access sizes swapped (read_snm), the precharge released late, overlapping the wordline (model_split), and the self-test comparing the inverse pass against the true pattern (logic_bench); the drawn sub-block with a missing contact fails lvs in signoff/rq_subblock.toml. Open items are listed in signoff/pending with their reasons and figures.
 
 ## Interface timing
 
@@ -79,14 +81,14 @@ The pattern bench runs every access at the least times below, with inputs driven
 
 | parameter | value | reason |
 |---|---|---|
-| CLK high, least | 5.0 ns | slowest read, CLK rise to Q (3.98 ns at ss, 1.62 V, -40 C), with margin |
+| CLK high, least | 5.0 ns | slowest read, CLK rise to Q (3.99 ns at ss, 1.62 V, -40 C, CI run), with margin |
 | CLK high, most | none | sense enable fires once an access and the selected block's precharge returns once its wordline has fallen (clkhigh, 1 us of CLK high at every corner and crossing) |
 | CLK low, least | 3.0 ns | bitline and sense-line precharge after a write, ahead of an opposite read |
 | input setup to CLK rise | 3.0 ns | inputs change at the falling edge in the bench |
 | input hold after CLK rise | 0.3 ns | CEN rises at this time after a read (holdwake, pattern) |
 | t_wake, CEN fall to CLK rise after a deselected cycle or standby | 3.0 ns | the input setup time: nothing is biased between accesses, so nothing has to settle |
 
-The holdwake bench (one sub-block with the real registers, clock generator, block select and drivers, 10 ps largest step) compares the sense-enable delay of two reads with an ordinary read of the same word. The read with CEN rising at its 0.3 ns hold fires 2.0 ps later at tt (step 82.8 ps, build/runs/hw1) and 5.3 ps later at ss, 1.62 V, 125 C (step 123.8 ps, build/runs/hw2); the first read after 20 ns of standby with CEN falling 3.0 ns ahead fires 3.6 and 8.7 ps later. Both stay under a tenth of a trim step (extracted sub-block). The pattern bench prints the same two shifts, but its saved points lie 100 to 150 ps apart across the sense-enable edge, so its figures (up to 115 ps) show the bench's resolution, not the circuit.
+The holdwake bench (one sub-block with the real registers, clock generator, block select and drivers, 10 ps largest step) compares the sense-enable delay of two reads with an ordinary read of the same word. In the CI run at ss, 1.62 V, 125 C (step 123.1 ps, extracted sub-block) the read with CEN rising at its 0.3 ns hold fires 1.9 ps later, and the first read after 20 ns of standby with CEN falling 3.0 ns ahead fires 3.6 ps later, both under a tenth of a trim step. The pattern bench prints the same two shifts, but its saved points lie 100 to 150 ps apart across the sense-enable edge, so its figures (up to 128 ps) show the bench's resolution, not the circuit.
 
 ## Stability and start-up
 
@@ -143,16 +145,16 @@ At code 6 the worst deviations are 19.9 % (tt), 20.2 % (ss), 17.8 % (ff), 19.8 %
 
 ## Crossings
 
-The pattern bench was run at the crossings of the specification's ranges with each process's production code (`signoff sim signoff/raven_quad.toml pattern_code --corner P --at vdd=V --at temp=T --at code=K`, build/crossings_new, extracted sub-block); ss, 1.62 V, 125 C is the CI run's row split_low_slow_hot. The block benches and the subblock bench of `make crossings` were not run again on this timer.
+The pattern bench was run at the crossings of the specification's ranges with each process's production code (`signoff sim signoff/raven_quad.toml pattern_code --corner P --at vdd=V --at temp=T --at code=K`, extracted sub-block); ss, 1.62 V, 125 C is the CI run's row split_low_slow_hot.
 
 | crossing | code | pattern errors | access (ns) | split, smallest (mV) | split, largest (mV) | run |
 |---|---|---|---|---|---|---|
-| ss 1.62 V 125 C | 3 | CI_SSH_ERR | CI_SSH_ACC | CI_SSH_MIN | CI_SSH_MAX | CI run, row split_low_slow_hot |
-| ff 1.62 V 125 C | 3 | 0 | 2.73 | 95.5 | 110.4 | build/crossings_new/ff_1.62_125 |
-| fs 1.62 V -40 C | 3 | not run | | | | |
-| sf 1.62 V 125 C | 2 | not run | | | | |
+| ss 1.62 V 125 C | 3 | 0 | 3.93 | 91.4 | 113.4 | CI run 1855f91, row split_low_slow_hot |
+| ff 1.62 V 125 C | 3 | 0 | 2.73 | 95.5 | 110.4 | an earlier run on the present timer and codes, with the 250 ps largest step; its folder was not kept |
+| fs 1.62 V -40 C | 3 | 0 | 3.15 | 124.5 | 141.5 | build/crossings_new/fs_1.62_-40 |
+| sf 1.62 V 125 C | 2 | 0 | 3.27 | 97.1 | 108.9 | build/crossings_new/sf_1.62_125 |
 
-Both crossings that were run keep zero errors and a split above 90 mV. The runs at fs, 1.62 V, -40 C and sf, 1.62 V, 125 C were started with codes guessed ahead of the trim run, stopped when the trim picked other codes, and not run again; signoff/pending lists them as crossings. The pattern bench's split carries up to about 11 mV of error from its time step (design notes), which is why the project aims at 90 mV and not at the 80 mV limit.
+Every crossing keeps zero errors and a split above 90 mV. The block benches of `make crossings` (cellrun, timerrun, readpath, clkhigh and the subblock bench at each crossing) were not run again on this timer; signoff/pending lists them as crossings. The pattern bench's split carries up to about 10 mV of error from its time step (design notes), which is why the project aims at 90 mV and not at the 80 mV limit.
 
 ## Mismatch
 
@@ -172,21 +174,21 @@ The split is the smaller of the eight bits of a read. The smallest sampled split
 
 model/ is a Python model of the read (model/split.py). The selected cell discharges its side of the sense line with its read current from the time the wordline turns it on until SAE, so the split is I_cell t_dev / C_sense. The development time t_dev runs from the point where the cell current reaches half its value to SAE, at the applied code, less the lag of the shared sense line behind the local bitline through the read mux. A bit is read wrong when its split falls short of the sense amplifier's offset. Split and offset are taken as normal: the split's sigma comes from the cell-current sigma and the wordline-to-SAE sigma, and the offset sigma from the offset bench, each over 30 fixed-seed mismatch samples at the corner in make mismatch (doc/mismatch.csv). The sweeps run the offset deck under the same 30 seeds at each of their points. A read fails when any of its 8 bits does, the macro when any of its 256 cells does.
 
-The model bench (`python3 -m model.bench`, bench model) takes the model's inputs at each corner from block runs with ideal control edges (benches/model_blocks.spice: one extracted sub-block with real wordline drivers, timer and sense amplifier), and compares the model's split with the smallest of 16 bits of a short transistor read of one sub-block through the real registers, clock generator, block select and precharge (benches/model_read.spice, two reads at the production code). A fault in the control path therefore moves the transistors and leaves the model where it was. Figures of the CI run (eb4f6fa, extracted sub-block):
+The model bench (`python3 -m model.bench`, bench model) takes the model's inputs at each corner from block runs with ideal control edges (benches/model_blocks.spice: one extracted sub-block with real wordline drivers, timer and sense amplifier), and compares the model's split with the smallest of 16 bits of a short transistor read of one sub-block through the real registers, clock generator, block select and precharge (benches/model_read.spice, two reads at the production code). A fault in the control path therefore moves the transistors and leaves the model where it was. Figures of the CI run (1855f91, extracted sub-block, production codes):
 
-| corner | I_cell (uA) | C_sense (fF) | replica trip (ps) | WL to SAE (ps) | t_dev (ps) | model split (mV) | transistor split (mV) | error |
-|---|---|---|---|---|---|---|---|---|
-| tt | 38.3 | 157.0 | 159.2 | 788.6 | 597.8 | 145.7 | 142.6 | 2.12 % |
-| ss | 31.8 | 159.4 | 218.8 | 1101.1 | 863.4 | 172.1 | 156.3 | 10.11 % |
-| ff | 41.9 | 157.5 | 133.7 | 638.7 | 452.9 | 120.5 | 128.6 | 6.23 % |
-| sf | 64.7 | 157.9 | 108.3 | 624.5 | 449.9 | 184.2 | 184.2 | 0.02 % |
-| fs | 20.9 | 156.6 | 223.4 | 1003.8 | 788.5 | 105.4 | 101.3 | 4.13 % |
+| corner | I_cell (uA) | C_sense (fF) | replica trip (ps) | WL to SAE (ps) | t_dev (ps) | block runs' split (mV) | model split (mV) | transistor split (mV) | error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 37.6 | 157.1 | 155.4 | 737.0 | 532.9 | 135.0 | 127.4 | 130.6 | 2.40 % |
+| ss | 31.7 | 159.3 | 216.3 | 1081.2 | 827.4 | 166.6 | 164.8 | 151.9 | 8.50 % |
+| ff | 41.8 | 157.7 | 129.1 | 580.1 | 382.1 | 116.8 | 101.2 | 116.6 | 13.16 % |
+| sf | 63.8 | 158.3 | 105.7 | 509.6 | 310.3 | 143.6 | 125.1 | 145.3 | 13.90 % |
+| fs | 21.0 | 156.7 | 217.3 | 979.5 | 723.0 | 98.9 | 97.0 | 99.1 | 2.16 % |
 
-The model's worst error, 10.1 % at ss, 1.62 V, -40 C, is within the specification's 15 %. The block runs with ideal edges read 170.0 mV there against 156.3 mV through the real control path, so most of it is the control path's shorter wordline-to-SAE time and the read of all 16 bits, not the equation. The planted fault (tests/faults/precharge_late.patch: the block select's precharge-release drivers at minimum width with a 1 um channel, so the precharge overlaps the wordline) leaves the model's inputs where they were and drops the transistor read far below it, so model_split fails.
+The model's worst error, 13.9 % at sf, 1.98 V, -40 C, is within the specification's 15 % but close to it. At ff and sf the block runs with ideal edges agree with the transistor read within 1.2 %, so the error there is the equation's: the present timer leaves only 310 to 380 ps of development at the fast corners, and the 99 to 107 ps of sense-line lag that the model takes off it is then a large part of it, while the sense line does develop during part of that lag. At ss the control path's shorter wordline-to-SAE time gives most of the 8.5 %. The planted fault (tests/faults/precharge_late.patch: the block select's precharge-release drivers at minimum width with a 1 um channel, so the precharge overlaps the wordline) leaves the model's inputs where they were and drops the transistor read far below it, so model_split fails.
 
 The sweeps and their figures below are from the timer before this one (codes 1) and were not made again on the present timer and codes; signoff/pending lists them as model_sweeps. `make sweeps` runs the block runs and the offset deck at codes 0 and 7 over 1.62, 1.8 and 1.98 V and -40, 27 and 125 C at every process (build/sweeps, 45 points) and writes the model's failure probability against code, supply and temperature into doc/model_sweeps.csv and doc/model_failure.png. These figures come from the model, not from transistor runs of each point.
 
-At the production code 1 the smallest model split over the whole range is 105.0 mV (fs, 1.62 V, 125 C) and the largest failure probability of a macro read, any of its 256 cells, is 10^-47.7 (ss, 1.62 V, 125 C, where the wordline-to-SAE sigma is largest); at code 0 it would be 10^-39.0 there. The split's spread from mismatch (1.6 to 4.6 mV) and the offset sigma (5.2 to 5.7 mV) are small against a split of 100 mV or more, so the probability lies far out in a normal tail that no sampled run reaches; what it shows is that the split, not mismatch, limits the read. The model's split at fs, 1.62 V, 125 C (105.0 mV) lies above the pattern bench's 88.1 mV at the same point, by the model's error at fs and the gap that signoff/pending lists as split_agreement.
+At the production code 1 the smallest model split over the whole range is 105.0 mV (fs, 1.62 V, 125 C) and the largest failure probability of a macro read, any of its 256 cells, is 10^-47.7 (ss, 1.62 V, 125 C, where the wordline-to-SAE sigma is largest); at code 0 it would be 10^-39.0 there. The split's spread from mismatch (1.6 to 4.6 mV) and the offset sigma (5.2 to 5.7 mV) are small against a split of 100 mV or more, so the probability lies far out in a normal tail that no sampled run reaches; what it shows is that the split, not mismatch, limits the read. On the present timer and codes the model bench gives, at the five corners only, a largest failure probability of a macro read of 10^-33.2 (ff) with the sigmas of make mismatch (CI run of 1855f91).
 
 ![failure probability](doc/model_failure.png)
 
@@ -220,7 +222,7 @@ The flow's step that redefines the clock after global routing drops the clock's 
 
 ## Power
 
-The power bench (50 MHz, alternating write and read, every bit changing) reads CI_POWER uW at tt with the extracted sub-block (results table). `make powerblocks` repeats it with each block class on its own supply (build/runs/pb7, extracted sub-block, production code 3), against the architecture's per-block budget:
+The power bench (50 MHz, alternating write and read, every bit changing) reads 196.0 uW at tt with the extracted sub-block (results table). `make powerblocks` repeats it with each block class on its own supply (build/runs/pb7, extracted sub-block, production code 3), against the architecture's per-block budget:
 
 | block | current (uA) | budget (uA) |
 |---|---|---|
@@ -254,9 +256,29 @@ The 64 data cells fill 73 % of the sub-block. The long access (0.42/1.3) and pul
 
 Each macro bench holds one macro in one ngspice run of about 2.6 GB, and a slice bench (one sub-block with the whole periphery) about 1.5 GB. The gate cells hold fixed sizes, because ngspice keeps all 37 model bins of a kit device whose width is a parameter: with parametrised gates a macro run spent 59 to 66 s expanding its netlist and 30 s parsing it, now 13 and 3 s (design notes). Every run sets ngspice's device bypass, which skips a device whose terminals have not moved, and cut the device evaluation of a pattern run by 29 % with the same time points. `make test` runs `signoff run` on the macro's configuration with SIGNOFF_JOBS runs at once, one a core and as many as fit in the free memory at 2.8 GB a run with 1.5 GB kept for the drawn sub-block's configuration, which runs beside it with one job; on a two-core machine with 24 GB that is two, on this eight-core machine seven.
 
-RUNTIME_PARAGRAPH
+`.ci/run` on a clean clone of 1855f91 took 208.4 CPU minutes (206.0 user and 2.4 system, the shell's `times` over every process it started) and 38.7 minutes on this machine (eight cores, 23.5 GB, seven macro runs at once), against the project's budget of 200 CPU minutes; signoff/pending lists it as ci_time. The run before it, on 00a38d1, took 238.7 CPU minutes in 54 minutes, with the untrimmed pattern runs sharing the machine at low priority. The minutes of each bench below are the times from each run's start to its last output in the run folders of the 1855f91 run, one thread a run, so they include a little waiting. Every bench of that run took 10 to 20 % longer than the same bench in the run before it, the pattern bench too, although its new settings took 13 % less CPU on a 415 ns cut of its deck; the machine's speed moves the total by as much as that change saved.
 
-RUNTIME_TABLE
+On a machine with two cores and 24 GB the Makefile starts two macro runs at once beside the sub-block's configuration, so the same run would take about 105 to 110 minutes there: half the CPU minutes, and the faults' short runs at the end. That is an estimate from this run, not a run on two cores, and it leaves little of the 120 minutes.
+
+| bench | runs | minutes |
+|---|---|---|
+| pattern: five corners and ss, 1.62 V, 125 C | 6 | 139.5 |
+| subblock, in the drawn sub-block's configuration | 5 | 18.3 |
+| retention | 5 | 8.8 |
+| holdwake | 1 | 7.9 |
+| race | 6 | 6.7 |
+| model | 5 | 6.0 |
+| clkhigh | 5 | 5.0 |
+| model again, under the late-precharge fault | 5 | 4.9 |
+| offset (sa_offset) | 30 | 4.0 |
+| energy | 1 | 3.9 |
+| power | 1 | 3.3 |
+| leakage | 1 | 1.7 |
+| flow (OpenROAD on rq_bist) | 1 | 1.5 |
+| snm, logic, reset, the two other faults, DRC, LVS and extraction | | under 1 |
+| all, from the shell's `times` | | 208.4 CPU minutes |
+
+The pattern bench is two thirds of the run. Its cost is set by the accuracy that its split needs: every setting of ngspice's error control that thins its points moves the sense-enable edge by 100 to 300 ps (design notes), so the pattern runs keep the default error control and only the largest step and the Newton tolerances were eased.
 
 ## Set-up
 
