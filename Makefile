@@ -50,8 +50,8 @@ netlists: $(PYTHON)
 check-generated: netlists
 	git diff --exit-code -- $(GENERATED)
 
-pattern: netlists
-	$(SIGNOFF) sim signoff/raven_quad.toml pattern --corner tt
+pattern: netlists layout
+	$(SIGNOFF) sim signoff/raven_quad.toml pattern --corner tt -j $(SIGNOFF_JOBS)
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -84,7 +84,7 @@ doc/rq_subblock_layout.png: layout/rq_subblock.py layout/plot.py cells/gen_subbl
 	$(PYTHON) layout/rq_subblock.py build/gds/rq_subblock.gds
 	$(PYTHON) layout/plot.py build/gds/rq_subblock.gds $@
 
-powerblocks: netlists
+powerblocks: netlists layout
 	$(SIGNOFF) sim signoff/raven_quad.toml powerblocks --corner tt
 
 blockruns: netlists layout

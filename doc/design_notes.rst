@@ -328,3 +328,8 @@ Every setting that loosens the error control (trtol, reltol, chgtol) moves the s
 The model bench no longer runs the offset deck under 30 seeds at each corner. It takes the offset sigma, like the cell-current and wordline-to-SAE sigmas, from the 30 fixed-seed samples of make mismatch at the corner (doc/mismatch.csv, where make mismatch now runs the offset bench as well); the sweeps still run the offset deck at each of their points, and the row sa_offset still runs its 30 samples at tt in CI. That takes about 13 minutes from each of the two model runs.
 
 ``.ci/run`` on a clean clone of 1855f91, with both changes, ended SIGNOFF PASS on both configurations and took 208.4 CPU minutes in 38.7 minutes. The model runs fell from 17 to 6 minutes and the faulted model runs from 17 to 5, but every other bench took 10 to 20 % longer than in the run of 00a38d1, the six pattern runs 139.5 minutes in place of 142.2, so the machine's speed took back what the pattern bench's settings saved. The budget is still missed by 4 %, and signoff/pending lists it as ci_time with the three attempts (gate cells and bypass, the offset sigma from make mismatch, the pattern bench's step and Newton tolerances). A cheaper pattern bench needs either fewer time points at the same accuracy, which no setting tried here gives, or a split measured by some other means than the sense-enable crossing of a coarse transient.
+
+make pattern on a fresh clone
+-----------------------------
+
+Run as a new user would, on a fresh clone with an empty HOME, ``make pattern`` built the Python environment and the netlists and then stopped: every run reported that build/gds/rq_subblock.gds did not exist, because the target depended on the netlists but not on the drawn sub-block, whose extracted netlist every macro bench simulates. CI never met it, because ``make test`` builds the layout before ``signoff run``. The pattern and powerblocks targets now depend on the layout as the other macro targets do, and make pattern runs its two runs (tt and the row at ss, 1.62 V, 125 C that signoff applies at tt as well) side by side, as many as the memory allows.
