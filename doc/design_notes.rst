@@ -332,4 +332,4 @@ The model bench no longer runs the offset deck under 30 seeds at each corner. It
 make pattern on a fresh clone
 -----------------------------
 
-Run as a new user would, on a fresh clone with an empty HOME, ``make pattern`` built the Python environment and the netlists and then stopped: every run reported that build/gds/rq_subblock.gds did not exist, because the target depended on the netlists but not on the drawn sub-block, whose extracted netlist every macro bench simulates. CI never met it, because ``make test`` builds the layout before ``signoff run``. The pattern and powerblocks targets now depend on the layout as the other macro targets do, and make pattern runs its two runs (tt and the row at ss, 1.62 V, 125 C that signoff applies at tt as well) side by side, as many as the memory allows.
+Run as a new user would, on a fresh clone with an empty HOME, ``make pattern`` built the Python environment and the netlists and then stopped: every run reported that build/gds/rq_subblock.gds did not exist, because the target depended on the netlists but not on the drawn sub-block, whose extracted netlist every macro bench simulates. CI never met it, because ``make test`` builds the layout before ``signoff run``. The pattern and powerblocks targets now depend on the layout as the other macro targets do, and make pattern runs its two runs side by side, as many at once as the memory allows: tt, and tt at 1.62 V, 125 C, because signoff applies the supply and temperature of the row split_low_slow_hot to the corner asked for.
