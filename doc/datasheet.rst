@@ -348,6 +348,6 @@ The sub-block is drawn under the kit's logic rules (layout/rq_subblock.py) and i
 Open items
 ----------
 
-These design aims of the project are not yet met, and signoff/pending lists them with their figures: power within the 180 uW design target (196.0 uW), tracking of the split within 20 % over supply and temperature at a fixed code (24.4 to 25.9 % at code 0, 17.6 to 20.2 % at code 6), the pattern bench's split within 3 mV of a fine-step run (up to 9.0 mV), a lighter sense node, an access of at most 3.3 ns at the worst corner (3.99 ns), a smallest pattern split of 90 mV at every corner (86.0 mV at fs), the whole CI run within 200 CPU minutes (208.4), and the drawn sense amplifier and timer. The block benches of make crossings and the model's sweeps and plots were not made again on the present timer and codes; where their figures appear above they are marked as the earlier timer's.
+These design aims of the project are not yet met, and signoff/pending lists them with their figures: power within the 180 uW design target (196.0 uW), tracking of the split within 20 % over supply and temperature at a fixed code (24.4 to 25.9 % at code 0, 17.6 to 20.2 % at code 6), the pattern bench's split within 3 mV of a fine-step run (up to 9.0 mV), a lighter sense node, an access of at most 3.3 ns at the worst corner (3.99 ns), a smallest pattern split of 90 mV at every corner (86.0 mV at fs), the whole CI run within 200 CPU minutes with margin (183.8 and 208.4 in two runs of the same benches), and the drawn sense amplifier and timer. The block benches of make crossings and the model's sweeps and plots were not made again on the present timer and codes; where their figures appear above they are marked as the earlier timer's.
 
 No row is out of reach.

@@ -327,7 +327,7 @@ Every setting that loosens the error control (trtol, reltol, chgtol) moves the s
 
 The model bench no longer runs the offset deck under 30 seeds at each corner. It takes the offset sigma, like the cell-current and wordline-to-SAE sigmas, from the 30 fixed-seed samples of make mismatch at the corner (doc/mismatch.csv, where make mismatch now runs the offset bench as well); the sweeps still run the offset deck at each of their points, and the row sa_offset still runs its 30 samples at tt in CI. That takes about 13 minutes from each of the two model runs.
 
-``.ci/run`` on a clean clone of 1855f91, with both changes, ended SIGNOFF PASS on both configurations and took 208.4 CPU minutes in 38.7 minutes. The model runs fell from 17 to 6 minutes and the faulted model runs from 17 to 5, but every other bench took 10 to 20 % longer than in the run of 00a38d1, the six pattern runs 139.5 minutes in place of 142.2, so the machine's speed took back what the pattern bench's settings saved. The budget is still missed by 4 %, and signoff/pending lists it as ci_time with the three attempts (gate cells and bypass, the offset sigma from make mismatch, the pattern bench's step and Newton tolerances). A cheaper pattern bench needs either fewer time points at the same accuracy, which no setting tried here gives, or a split measured by some other means than the sense-enable crossing of a coarse transient.
+``.ci/run`` on a clean clone of 1855f91, with both changes, ended SIGNOFF PASS on both configurations and took 208.4 CPU minutes in 38.7 minutes. The model runs fell from 17 to 6 minutes and the faulted model runs from 17 to 5, but every other bench took 10 to 20 % longer than in the run of 00a38d1, the six pattern runs 139.5 minutes in place of 142.2, so the machine's speed took back what the pattern bench's settings saved. The budget is missed by 4 %. The same benches on a clean clone of ed921d5 took 183.8 CPU minutes with the same figures, so the machine's speed alone moves the total by about 12 %, across the budget. signoff/pending lists it as ci_time with the three attempts (gate cells and bypass, the offset sigma from make mismatch, the pattern bench's step and Newton tolerances). A cheaper pattern bench needs either fewer time points at the same accuracy, which no setting tried here gives, or a split measured by some other means than the sense-enable crossing of a coarse transient.
 
 make pattern on a fresh clone
 -----------------------------

@@ -171,7 +171,7 @@ The design that signed off first on both configurations was reviewed by reading 
      - .ci/run took 266 to 290 CPU minutes, which a two-core machine cannot finish in 120 minutes.
      - serious
      - Reproduced with ngspice's rusage on a whole-macro deck cut to 1 ns: 59 to 66 s of netlist expansion and 30 s of parsing a macro run, because parametrised gates kept all 37 model bins of every kit device. Fixed-size gate cells cut that to 13 and 3 s and 2.59 GB, device bypass cut device evaluation by 29 %, and the Makefile sets the runs at once from the machine's cores and free memory. With the new timer the run took 238.7 CPU minutes (00a38d1), 142 of them in the six pattern runs and 26 in the offset seeds of the two model runs. The model bench now takes its offset sigma from make mismatch, and the pattern and subblock benches thin their points between accesses (design notes).
-     - .ci/run on a clean clone of 1855f91: 208.4 CPU minutes in 38.7 minutes on eight cores, README run-time table; not met against 200, listed as ci_time
+     - .ci/run on clean clones: 208.4 CPU minutes (1855f91) and 183.8 (ed921d5) with the same benches, README run-time table; listed as ci_time, because the machine's speed alone moves it across 200
    * - R4-7
      - At ff, 1.98 V, -40 C the write flag's register settled 146 ps after CLK against the delayed clock at 219 ps, and no bench kept these margins.
      - moderate

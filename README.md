@@ -256,9 +256,9 @@ The 64 data cells fill 73 % of the sub-block. The long access (0.42/1.3) and pul
 
 Each macro bench holds one macro in one ngspice run of about 2.6 GB, and a slice bench (one sub-block with the whole periphery) about 1.5 GB. The gate cells hold fixed sizes, because ngspice keeps all 37 model bins of a kit device whose width is a parameter: with parametrised gates a macro run spent 59 to 66 s expanding its netlist and 30 s parsing it, now 13 and 3 s (design notes). Every run sets ngspice's device bypass, which skips a device whose terminals have not moved, and cut the device evaluation of a pattern run by 29 % with the same time points. `make test` runs `signoff run` on the macro's configuration with SIGNOFF_JOBS runs at once, one a core and as many as fit in the free memory at 2.8 GB a run with 1.5 GB kept for the drawn sub-block's configuration, which runs beside it with one job; on a two-core machine with 24 GB that is two, on this eight-core machine seven.
 
-`.ci/run` on a clean clone of 1855f91 took 208.4 CPU minutes (206.0 user and 2.4 system, the shell's `times` over every process it started) and 38.7 minutes on this machine (eight cores, 23.5 GB, seven macro runs at once), against the project's budget of 200 CPU minutes; signoff/pending lists it as ci_time. The run before it, on 00a38d1, took 238.7 CPU minutes in 54 minutes, with the untrimmed pattern runs sharing the machine at low priority. The minutes of each bench below are the times from each run's start to its last output in the run folders of the 1855f91 run, one thread a run, so they include a little waiting. Every bench of that run took 10 to 20 % longer than the same bench in the run before it, the pattern bench too, although its new settings took 13 % less CPU on a 415 ns cut of its deck; the machine's speed moves the total by as much as that change saved.
+`.ci/run` on a clean clone of 1855f91 took 208.4 CPU minutes (206.0 user and 2.4 system, the shell's `times` over every process it started) and 38.7 minutes on this machine (eight cores, 23.5 GB, seven macro runs at once), against the project's budget of 200 CPU minutes. The same benches on a clean clone of ed921d5, which changed only the Makefile's pattern target and the documents, took 183.8 CPU minutes (181.6 user and 2.2 system) in 41.5 minutes, with six macro runs at once because `make pattern` on a fresh clone shared the machine, and gave the same figures. The machine's speed moves the total by about 12 %, so the budget is met on the last run but not with a margin that covers that spread; signoff/pending lists it as ci_time. The run before it, on 00a38d1, took 238.7 CPU minutes in 54 minutes, with the untrimmed pattern runs sharing the machine at low priority. The minutes of each bench below are the times from each run's start to its last output in the run folders of the 1855f91 run, one thread a run, so they include a little waiting. Every bench of that run took 10 to 20 % longer than the same bench in the run before it, the pattern bench too, although its new settings took 13 % less CPU on a 415 ns cut of its deck; the machine's speed moves the total by as much as that change saved.
 
-On a machine with two cores and 24 GB the Makefile starts two macro runs at once beside the sub-block's configuration, so the same run would take about 105 to 110 minutes there: half the CPU minutes, and the faults' short runs at the end. That is an estimate from this run, not a run on two cores, and it leaves little of the 120 minutes.
+On a machine with two cores and 24 GB the Makefile starts two macro runs at once beside the sub-block's configuration, so the same run would take about 95 to 110 minutes there: half the CPU minutes of the two runs, and the faults' short runs at the end. That is an estimate from these runs, not a run on two cores, and it leaves little of the 120 minutes.
 
 | bench | runs | minutes |
 |---|---|---|
