@@ -25,9 +25,8 @@ cq7 q7 0 20f
 
 vdd vdd_macro 0 {vdd}
 
-* the 1 ns largest step and the looser vntol and abstol only thin the points between
-* accesses; against a 10 ps run they leave the split's error where the 250 ps step had it
-* (design notes, solver settings of the pattern bench)
+* the pattern bench's largest step and Newton tolerances, which were compared against a
+* 10 ps run on the pattern deck (design notes, CI over its CPU budget after the new timer)
 .options klu vntol=1e-5 abstol=1e-11
 .save v(clk) v(xdut.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(xdut.sbl0) v(xdut.sblb0) v(xdut.sbl1) v(xdut.sblb1) v(xdut.sbl2) v(xdut.sblb2) v(xdut.sbl3) v(xdut.sblb3)
