@@ -22,7 +22,9 @@ GENERATED := cells/rq_subblock.spice cells/raven_quad.spice benches/raven_quad_a
 	benches/raven_quad_split.spice benches/rq_slice.spice benches/subblock_stimulus.spice \
 	benches/subblock_sequence.csv benches/skew_stimulus.spice benches/readpath_stimulus.spice benches/holdwake_stimulus.spice \
 	benches/pattern_stimulus.spice benches/pattern_sequence.csv benches/power_stimulus.spice \
-	benches/hold_stimulus.spice benches/hold_ic.spice benches/energy_stimulus.spice benches/retention_checks.spice
+	benches/hold_stimulus.spice benches/hold_ic.spice benches/energy_stimulus.spice benches/retention_checks.spice \
+	benches/rq_clock_generator_nodes.spice benches/rq_block_select_nodes.spice benches/raven_quad_nodes.spice \
+	benches/power_nodes_measures.spice
 
 .PHONY: all venv netlists check-generated pattern unit signoff test powerblocks blockruns tracking codes trim sweeps plots mismatch crossings clean
 
@@ -45,6 +47,7 @@ netlists: $(PYTHON)
 	$(PYTHON) cells/gen_top.py --split-supplies benches/raven_quad_split.spice
 	$(PYTHON) cells/gen_top.py --slice benches/rq_slice.spice
 	$(PYTHON) benches/gen_pattern.py
+	$(PYTHON) benches/gen_power_nodes.py
 
 # committed generated files must equal what their generators write now
 check-generated: netlists
@@ -84,8 +87,12 @@ doc/rq_subblock_layout.png: layout/rq_subblock.py layout/plot.py cells/gen_subbl
 	$(PYTHON) layout/rq_subblock.py build/gds/rq_subblock.gds
 	$(PYTHON) layout/plot.py build/gds/rq_subblock.gds $@
 
+# class totals, then the clock generator and the block select by node, and the two runs' totals side by side
 powerblocks: netlists layout
-	$(SIGNOFF) sim signoff/raven_quad.toml powerblocks --corner tt
+	$(SIGNOFF) sim signoff/raven_quad.toml powerblocks --corner tt --out build/powerblocks/blocks
+	$(SIGNOFF) sim signoff/raven_quad.toml powernodes --corner tt --out build/powerblocks/nodes
+	cat build/powerblocks/nodes/spec/powernodes/*/post.log
+	$(PYTHON) -m rqmeasure.power_nodes compare build/powerblocks/blocks build/powerblocks/nodes
 
 blockruns: netlists layout
 	$(SIGNOFF) sim signoff/raven_quad.toml cellrun timerrun readrun readpath skew \

@@ -238,6 +238,26 @@ The power bench (50 MHz, alternating write and read, every bit changing) reads 1
 
 The timer draws 4.3 uA more than the first timer (8.67 uA, build/runs/pb5), because its output stage, the NOR of the latch and the closed window that drives SAE into the eight amplifiers, switches two wide series PMOS devices (33.6 and 16.8 um) every read. With the first timer and the schematic sub-block the total was 177.9 uW (build/runs/pb6); the drawn bitlines, wordlines and dummy wordlines add 11.4 uW. The total meets the 200 uW limit by 4 uW. The clock generator, the block select, the timer and the array stay above their budgets, and the 180 uW target is listed in signoff/pending. doc/design_notes.rst records the attempts.
 
+After the class totals, `make powerblocks` runs the same stimulus on benches/power_nodes.sp (bench powernodes), in which the clock generator and the block select are replaced by generated copies (benches/gen_power_nodes.py) that feed every gate and every transistor sourced from vdd through a 0 V source of its own. Each source's average current is the charge switched on that gate's output node, its short-circuit current and its internal nodes, so the table lists the current and the charge per 20 ns cycle for every output node, and the rest of the block's supply (current drawn past these sources) must stay near zero. The target then sets the two runs' block totals side by side. At tt (build/helper_power/run1) the nodes account for the whole supply of both blocks, and the totals differ from the powerblocks run by -0.004 uA (clock generator, 16.653 uA) and +0.001 uA (block select, 13.992 uA). The largest nodes are:
+
+| block | node | current (uA) | charge per cycle (fC) |
+|---|---|---|---|
+| clock generator | spre_b, to the eight amplifiers | 2.14 | 42.7 |
+| clock generator | wl_en | 1.66 | 33.3 |
+| clock generator | wr_en, to the eight write drivers | 1.33 | 26.6 |
+| clock generator | acc | 1.10 | 22.1 |
+| clock generator | pre_off | 1.01 | 20.3 |
+| clock generator | rmux_en | 0.82 | 16.4 |
+| clock generator | c0 to c4 and clkd, the clock delay | 1.94 | 38.8 |
+| block select | pre_b0 to pre_b3 | 3.53 | 70.6 |
+| block select | blk0 to blk3 | 2.66 | 53.1 |
+| block select | wmux0 to wmux3 | 2.26 | 45.1 |
+| block select | rmux_b0 to rmux_b3 | 1.70 | 34.0 |
+| block select | dblk0 to dblk3 | 1.31 | 26.2 |
+| block select | internal nodes (sel, pn, bn, wn, dn) | 2.54 | 50.8 |
+
+The stimulus visits the four blocks in turn, so the four lines of each kind draw the same current to within 2 %.
+
 ## Area
 
 The sub-block is drawn by layout/rq_subblock.py (klayout.db) under the kit's logic rules; `make layout` writes build/gds/rq_subblock.gds and doc/rq_subblock_layout.png. `signoff run signoff/rq_subblock.toml` gives 0 DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match (489 devices).
