@@ -26,7 +26,7 @@ GENERATED := cells/rq_subblock.spice cells/raven_quad.spice benches/raven_quad_a
 	benches/rq_clock_generator_nodes.spice benches/rq_block_select_nodes.spice benches/raven_quad_nodes.spice \
 	benches/power_nodes_measures.spice
 
-.PHONY: all venv netlists check-generated pattern unit signoff test powerblocks blockruns tracking codes trim sweeps plots mismatch crossings clean
+.PHONY: all venv netlists check-generated pattern unit signoff test powerblocks blockruns tracking stages agreement codes trim sweeps plots mismatch crossings clean
 
 all: netlists
 
@@ -103,6 +103,18 @@ tracking: netlists layout
 	$(SIGNOFF) sim signoff/raven_quad.toml readrun --corner $(subst $(space),$(comma),$(CORNERS)) \
 	  --at vdd=1.62,1.8,1.98 --at temp=-40,27,125 -j $(JOBS) --out build/tracking
 
+# readrun split by stage at tt over temperature, codes 0 and 6
+stages: netlists layout
+	$(SIGNOFF) sim signoff/raven_quad.toml stages --corner tt --at vdd=1.8 --at temp=-40,27,125 -j 3 --out build/stages
+	grep -h "^code" build/stages/spec/stages/*/*.log
+
+# the pattern bench at a 1e-15 C charge tolerance at tt and at the corner of the smallest split,
+# to set beside the CI run's figures (rqmeasure.pattern compare)
+AGREEMENT ?= tt fs
+agreement: netlists layout
+	$(SIGNOFF) sim signoff/raven_quad.toml pattern_fine --corner $(subst $(space),$(comma),$(AGREEMENT)) \
+	  -j 2 --out build/agreement
+
 # whole macro at 1.8 V and 27 C at one code for every process, for the production rule
 CODE ?= 0
 codes: netlists layout
@@ -153,7 +165,7 @@ crossings: $(CROSSINGS:%=build/crossings/%.txt)
 build/crossings/%.txt: netlists layout
 	@mkdir -p build/crossings
 	set -- $$(echo $* | tr _ ' '); \
-	$(SIGNOFF) sim signoff/raven_quad.toml cellrun timerrun readpath clkhigh pattern \
+	$(SIGNOFF) sim signoff/raven_quad.toml cellrun timerrun readpath clkhigh overlap pattern \
 	  --corner $$1 --at vdd=$$2 --at temp=$$3 -j 2 --out build/crossings/$* > $@.part && \
 	$(SIGNOFF) sim signoff/rq_subblock.toml subblock --corner $$1 --at vdd=$$2 --at temp=$$3 \
 	  --out build/crossings/subblock_$* >> $@.part

@@ -91,7 +91,7 @@ Inputs are driven through 50 ohm with 50 ps edges, with 20 fF on each output. Th
 Trim
 ----
 
-TRIM sets the delay from the replica trip to SAE in binary-weighted steps of 72 ps at tt, 16.2 to 21.3 mV of split a step at 1.8 V, 27 C over the processes in the read-path block run (readrun, build/rr_v4, extracted sub-block). Each step is one, two or four identical capacitor units switched onto the ramp of the current-starved stage, whose current comes from three copies of a read cell. The production code is picked once per process at 1.8 V and 27 C and held over supply and temperature. ``make trim`` runs the trim bench at each process: the whole macro with the pattern stimulus in one ngspice run, the code stepped from 0 with alterparam and reset until every bit reads with zero errors and at least 100 mV of split. It adds one step and writes trim/codes.spice and trim/record.csv. It writes nothing when a process has no passing code or its pick would exceed 7.
+TRIM sets the delay from the replica trip to SAE in binary-weighted steps of 77 ps at tt, 16.6 (fs) to 20.7 mV (sf) of split a step at 1.8 V, 27 C, each step within 0.09 of the mean step (make tracking, readrun at 1.8 V, 27 C, build/tracking, extracted sub-block). Each step is one, two or four identical capacitor units switched onto the ramp of the current-starved stage, whose current comes from eight copies of a read cell behind cascode switches. The production code is picked once per process at 1.8 V and 27 C and held over supply and temperature. ``make trim`` runs the trim bench at each process: the whole macro with the pattern stimulus in one ngspice run, the code stepped from 0 with alterparam and reset until every bit reads with zero errors and at least 100 mV of split. It adds one step and writes trim/codes.spice and trim/record.csv. It writes nothing when a process has no passing code or its pick would exceed 7.
 
 .. list-table:: Production codes (make trim, build/trim, extracted)
    :header-rows: 1

@@ -333,3 +333,176 @@ make pattern on a fresh clone
 -----------------------------
 
 Run as a new user would, on a fresh clone with an empty HOME, ``make pattern`` built the Python environment and the netlists and then stopped: every run reported that build/gds/rq_subblock.gds did not exist, because the target depended on the netlists but not on the drawn sub-block, whose extracted netlist every macro bench simulates. CI never met it, because ``make test`` builds the layout before ``signoff run``. The pattern and powerblocks targets now depend on the layout as the other macro targets do, and make pattern runs its two runs side by side, as many at once as the memory allows: tt, and tt at 1.62 V, 125 C, because signoff applies the supply and temperature of the row split_low_slow_hot to the corner asked for.
+
+Sense-enable delay that still did not follow the cell over temperature
+----------------------------------------------------------------------
+
+The window-gated timer kept its split at a fixed code within 0.74 to 1.26 of its 1.8 V, 27 C value (make tracking), because the wordline-to-SAE time rose far less than the cell current fell when hot. The stage bench (benches/stages.sp, readrun's circuit with each stage probed, tt, 1.8 V, code 0, extracted sub-block, timer schematic) reproduces it on the timer before this change (build/stages_before, the same deck with the detector node named det):
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage, before
+     - -40 C
+     - 27 C
+     - 125 C
+   * - cell current
+     - 49.2 uA
+     - 39.1 uA
+     - 30.1 uA
+   * - wordline to replica line at half supply
+     - 166 ps
+     - 182 ps
+     - 183 ps
+   * - detector
+     - 73 ps
+     - 72 ps
+     - 66 ps
+   * - replica line when the detector switches
+     - 0.20 V
+     - 0.28 V
+     - 0.40 V
+   * - ramp start
+     - 22 ps
+     - 24 ps
+     - 28 ps
+   * - ramp to the threshold stage
+     - 133 ps
+     - 147 ps
+     - 161 ps
+   * - ramp when the threshold stage switches
+     - 0.36 V
+     - 0.47 V
+     - 0.63 V
+   * - latch and driver
+     - 110 ps
+     - 112 ps
+     - 113 ps
+   * - wordline to SAE
+     - 504 ps
+     - 537 ps
+     - 550 ps
+   * - split
+     - 103.4 mV
+     - 87.0 mV
+     - 64.8 mV
+
+The ramp, three cell copies behind short switches, rose only 21 % while the cell current fell 39 %, and every other stage stayed flat. The timer now discharges its ramp through eight copies of a read cell behind four cascode switches, one per replica line, whose common node r0 is held at the supply by a series PMOS stack until a detector fires. Each switch starts as a cascode, so the ramp first swings by about a threshold at the copies' current before it follows r0, and that part of the delay lengthens when hot with the cell current and does not shrink at low supply. Each replica line has its own detector inverter (2.52/0.84 um), which replaces the shared PMOS pull-ups, and fire_b is a NAND of the threshold stage and the access window driving SAE through one inverter. The same bench on the new timer (build/stages):
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage, after
+     - -40 C
+     - 27 C
+     - 125 C
+   * - cell current
+     - 50.1 uA
+     - 39.8 uA
+     - 30.1 uA
+   * - wordline to replica line at half supply
+     - 175 ps
+     - 194 ps
+     - 199 ps
+   * - detector
+     - 80 ps
+     - 79 ps
+     - 73 ps
+   * - replica line when the detector switches
+     - 0.20 V
+     - 0.28 V
+     - 0.40 V
+   * - ramp start
+     - 23 ps
+     - 31 ps
+     - 50 ps
+   * - ramp to the threshold stage
+     - 139 ps
+     - 160 ps
+     - 194 ps
+   * - ramp when the threshold stage switches
+     - 0.32 V
+     - 0.43 V
+     - 0.57 V
+   * - latch and driver
+     - 106 ps
+     - 110 ps
+     - 116 ps
+   * - wordline to SAE
+     - 523 ps
+     - 574 ps
+     - 631 ps
+   * - split
+     - 109.3 mV
+     - 95.3 mV
+     - 80.2 mV
+
+The ramp and its start now rise 51 % from -40 to 125 C, and the split moves by +15 and -16 % in place of +19 and -26 %. The replica line, the detector and the voltages at which the detector and the threshold stage are seen to switch did not change in kind: the replica line still falls with the dummy wordline, and both voltages are taken when the stage's output crosses half supply, so they include the stage's own delay, which the slower line hot makes smaller. The replica column is part of the drawn sub-block and was left as drawn.
+
+The attempts, each on the stage bench at 1.8 V, 27 C with the trim pins stepped (build/dev/exp in a working copy of 9bb02d8):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - result
+   * - 1
+     - four copies behind the cascode switches and the held r0, per-line detectors
+     - tracking within 8.6 to 11.0 % at code 0 over nine points at every process, but code 0 read 112.5 (ff) to 124.7 mV (ss), above the production rule, and the step was 20 to 25 mV
+   * - 2
+     - eight copies, unit capacitor 3.78/0.72 um
+     - code 0 85.2 to 92.6 mV, but the steps grew from 10 to 23 mV across the codes (DNL 0.43 to 0.53)
+   * - 3
+     - transmission gates of the trim units 1.26 in place of 0.42 um, unit capacitor 2.1/0.72 um
+     - steps within 0.09 of their mean; with the gates' junctions entered, code 0 read 99.8 mV at ss in readrun, so the gates were narrowed to 1.0 um (code 0 96.6 mV at ss, steps within 0.07 of their mean), kept
+   * - 4
+     - the r0 hold weakened to 2.1/0.18 um to cut its crowbar current
+     - tracking 22 % at tt in place of 19 %, not kept
+   * - 5
+     - no hold, and the copies' sources pulled down by the detectors (about 100 fC a read less)
+     - tracking 24 % at tt, not kept
+   * - 6
+     - hold without a crowbar: copies' sources pulled down by the detectors, r0 held by the full stack
+     - tracking 17 % at tt but code 0 at 140 mV; with 12 or 16 copies still 121 to 125 mV, not kept
+
+Attempt 2 failed on the trim switches: a 0.42/0.15 um transmission gate in series with a 23 fF unit has a time constant near 100 ps, so at the low codes, where the ramp falls in 130 ps, a unit followed the ramp only in part, and the first step was half the last. The wider gates bring it to a few ps.
+
+The first macro run of this timer (make powerblocks at tt, production codes of the timer before it) gave the timer 35.8 uA and the macro 241 uW. The copies were held on through the whole access window, and once the wordline dropped and the replica line recovered, the detector turned the hold stack back on against them for the rest of CLK high. The stage bench had missed it, because it kept the wordline up and the precharge off to the end of its window; with both returned 1.4 ns into the window it gave 709 fC a read at code 3 in place of 488. The copies' pull-downs are now released by an inverter on SAE, which gives 549 fC on the same bench and leaves the ramp and the steps as they were (code 0 within 0.5 mV).
+
+The hold stack carries a crowbar current from the opening of the access window until a detector fires (about 100 fC a read at tt, timer supply of the stage bench), which attempts 4 to 6 tried to remove; each lost tracking or put code 0 above the rule.
+
+Precharge returned while the wordline was still on
+--------------------------------------------------
+
+The clock generator returned the selected block's precharge two stages after the wordline enable fell, and dropped the write enable with the access window. Both paths had five light stages from wl_en_b, while the wordline went through the block line and the wordline driver to sixteen 0.42/1.3 um access gates and its wire. The overlap bench (real registers, clock generator, block select, predecoder and wordline drivers on the extracted sub-block, a write and then a read of the opposite word after 3.0 ns of CLK low, 20 ps largest step) showed the precharge gate below the supply less 0.4 V 286.5 (tt), 361.9 (ss), 249.3 (ff), 253.9 (sf) and 340.7 ps (fs) before the wordline was below 0.4 V, and the write mux gate falling 358 to 582 ps before the written wordline was off (build/r52/before, the clock generator of 9cb766d).
+
+The clock generator now holds a copy of one row's block line and wordline driver, driven from wl_en. Each copy stage has a quarter to a half of the real stage's pull-down and the same share of its load, and the copy wordline carries the access gates of two cells (four 0.42/1.3 um gates, with the channel ends of a zero side and of a one side). The precharge returns once the copy wordline is down and, on a write, once the write enable has fallen. The write enable is held past the access window until the copy wordline is down by one complex gate of wr, acc and copy_wl, so the write mux lets go after the wordline and the write driver has released the bitline before the precharge turns on.
+
+The precharge now turns on 319.9 (tt), 544.2 (ss), 211.9 (ff), 247.4 (sf) and 463.1 ps (fs) after the wordline is off, the smaller of the write's and the read's end, and 309.2 to 573.8 ps at the four crossings of make crossings. The write mux gate starts to fall 276.7 to 688.6 ps after the wordline is off (build/r52/after, build/r52/crossings). The drawn wordline costs about 20 to 30 ps of this margin: with the schematic sub-block at tt the margin is 343.2 ps against 319.9 ps extracted, and the overlap before the change was 256.5 ps against 286.5 ps (build/r52/schematic). The copy draws 2.8 uA more in the clock generator (19.48 against 16.66 uA) and the sub-blocks draw 2.7 uA less, because the selected row no longer fights the precharge, so the power at tt stays at 196.0 uW (build/r52/powerblocks_before and powerblocks_after, make powerblocks). With a 3 ps largest step, clock to sense enable moves by less than 2 ps and the wordline enable to sense enable by 1 to 4 ps at tt and ss (build/r52/read_path), and the precharge release still leads the wordline by at least 151 ps, 2 to 15 ps less than before. A copy driven from its own inverter on wl_en_b kept wl_en's load and the wordline-enable-to-sense-enable time exactly, but gave 146.6 ps at ff, a clock to sense enable 3 to 7 ps slower and 0.4 uW more, and was not kept (build/r52/attempts).
+
+Power above the 180 uW target after the timer and precharge changes
+-------------------------------------------------------------------
+
+The design target of 180 uW at tt with the extracted sub-block was missed by 16 uW before this change (195.97 uW, make powerblocks, build/runs/pb7), with the clock generator, the block select, the timer and the array above their budgets. The attempts, each make powerblocks at tt unless it says otherwise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - result
+   * - 1
+     - precharge and write mux timed from a wordline copy, so the selected row no longer fights the precharge
+     - 196.00 uW: the sub-blocks 2.7 uA less, the clock generator 2.8 uA more (build/r52/powerblocks_after, timer before this change)
+   * - 2
+     - timer output stage as a NAND of the threshold stage and the window into one inverter, in place of the NOR with two wide series PMOS devices
+     - the cascode timer with it draws 13.27 uA against 12.97 uA for the timer before it, because of the hold's crowbar current (attempt 3); 198.92 uW (build/powerblocks)
+   * - 3
+     - timer holds without a crowbar current (attempts 5 and 6 of the timer note above)
+     - 381 and 412 fC a read in place of 483 fC on the stage bench, about 2 to 2.5 uA less at 25 million reads a second, but tracking 24 and 17 % with code 0 at 140 mV; not kept
+   * - 4
+     - the cell copies released at SAE, after the first macro run of the cascode timer gave 241 uW
+     - timer 35.8 to 13.27 uA, kept
+
+The best figure is 198.92 uW. The remaining excess lies in the blocks that the by-node table of the README lists: the sense-line precharge and the wordline enable in the clock generator, the four precharge, block and write-mux lines in the block select, and the timer's hold. These drivers were not resized in this change; signoff/pending lists the target as power_budget.

@@ -11,7 +11,7 @@ Raven-Quad is a synchronous single-port SRAM hard macro of 32 words by 8 bits on
       | block    | | row       |  | input regs,  |    | SAE timer:     |
       | select   | | predecoder|  | clock        |    | detector, cell |
       +----+-----+ +----+------+  | generator    |    | ramp, trim,    |
-           |            |         +--+--------+--+    | hold latch     |
+           |            |         +--+--------+--+    | SAE driver     |
            |            |            | PCH    | WL_EN +--^---------+---+
            v            v            |        |          |         |
    +---------------------------------+--------+--+       |         |
@@ -96,7 +96,7 @@ The macro holds no feedback amplifier and no self-biased block. The sense amplif
 
 ## Trim codes
 
-The sense-enable timer is a replica detector, a current-starved stage and a hold latch. The detector's four PMOS pull-ups, one a sub-block, are held low only between reads, so the first falling replica line trips it without a fight. The ramp is discharged by three copies of a read cell (access 0.42/1.3 over pull-down 0.84/0.15 um), whose access and pull-down are on from the start of the window; a short switch that the detector turns on connects each copy to the ramp, so the ramp starts 25 ps after the detector and its current is a cell current at every process, supply and temperature. The trim units are seven identical PMOS capacitors (1.68/0.5 um) switched onto the ramp by transmission gates, one for TRIM[0], two for TRIM[1] and four for TRIM[2]. The ramp ends at an inverter skewed high (0.42/3.36 um), which sets a NOR latch, and the output stage drives SAE only while the access window is open.
+The sense-enable timer is a replica detector, a current-starved stage and a NAND into the SAE driver. Each of the four replica lines, one a sub-block, has its own detector inverter. The ramp is discharged by eight copies of a read cell (access 0.42/1.3 over pull-down 0.84/0.15 um) through four cascode switches, one a replica line, whose common node is held at the supply by a series PMOS stack until a detector fires. Each switch therefore starts as a cascode, and the ramp first swings by about a threshold at the copies' current before it follows the copies, so the delay lengthens with the cell current when hot and does not shrink at low supply. The copies' pull-downs let go once SAE is up. The trim units are seven identical PMOS capacitors (2.1/0.72 um) in accumulation, switched onto the ramp by 1.0 um transmission gates, one for TRIM[0], two for TRIM[1] and four for TRIM[2]. The ramp ends at an inverter skewed high (4.2/0.84 um), and fire_b, the NAND of that inverter and the access window, drives SAE through one inverter, so SAE falls with the window. Nothing is biased between accesses.
 
 Each process takes its trim code by the production rule at 1.8 V and 27 C: the smallest code at which the whole macro reads every bit with zero errors and at least 100 mV of split, plus one step. `make trim` runs the trim bench (`python3 -m rqmeasure.trim bench`) at each process: one ngspice process in pipe mode holds the whole macro with the pattern stimulus and the extracted sub-block, and the code is stepped from 0 with alterparam and reset until a code passes, so the netlist is read once. The selection adds the step and writes trim/codes.spice and trim/record.csv, both generated; it writes nothing when a process has no passing code, when a pick would exceed 7, or when a run failed or its record is garbled (tests/test_trim.py). The run that chose the committed codes is build/trim (extracted sub-block, timer and periphery schematic):
 
@@ -131,17 +131,19 @@ The untrimmed figures use code 4, the middle of the range. They come from the pa
 
 ## Tracking over supply and temperature
 
-`make tracking` runs readrun (one extracted sub-block through real wordline drivers, the timer and two sense amplifiers, codes 0 to 7) at every process over 1.62, 1.8 and 1.98 V and -40, 27 and 125 C (build/tracking and, for fs, build/tracking_fs). The table gives the split at code 0 in mV and, in brackets, its ratio to the 1.8 V, 27 C value of the same process.
+`make tracking` runs readrun (one extracted sub-block through real wordline drivers, the timer and two sense amplifiers, codes 0 to 7) at every process over 1.62, 1.8 and 1.98 V and -40, 27 and 125 C (build/tracking). The table gives the split at code 0 in mV and, in brackets, its ratio to the 1.8 V, 27 C value of the same process.
 
 | process | 1.62 V -40 C | 1.62 V 27 C | 1.62 V 125 C | 1.8 V -40 C | 1.8 V 27 C | 1.8 V 125 C | 1.98 V -40 C | 1.98 V 27 C | 1.98 V 125 C | worst |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 105.9 (1.22) | 87.8 (1.01) | 66.4 (0.76) | 103.4 (1.19) | 87.0 | 64.8 (0.74) | 94.2 (1.08) | 83.1 (0.96) | 68.4 (0.79) | 25.6 % |
-| ss | 111.5 (1.25) | 89.0 (1.00) | 66.8 (0.75) | 107.4 (1.21) | 88.9 | 66.5 (0.75) | 104.8 (1.18) | 83.7 (0.94) | 67.0 (0.75) | 25.5 % |
-| ff | 97.5 (1.26) | 82.1 (1.06) | 61.3 (0.79) | 93.1 (1.20) | 77.5 | 64.4 (0.83) | 87.6 (1.13) | 79.1 (1.02) | 65.8 (0.85) | 25.9 % |
-| sf | 115.8 (1.26) | 96.2 (1.04) | 71.9 (0.78) | 111.3 (1.21) | 92.2 | 73.3 (0.79) | 100.9 (1.09) | 89.0 (0.97) | 74.1 (0.80) | 25.6 % |
-| fs | 96.7 (1.24) | 80.3 (1.03) | 59.0 (0.76) | 95.6 (1.23) | 78.0 | 60.1 (0.77) | 88.2 (1.13) | 76.8 (0.98) | 64.3 (0.82) | 24.4 % |
+| tt | 108.2 (1.13) | 93.7 (0.98) | 78.1 (0.82) | 109.3 (1.15) | 95.3 | 80.2 (0.84) | 103.3 (1.08) | 94.6 (0.99) | 86.7 (0.91) | 18.1 % |
+| ss | 112.2 (1.15) | 93.6 (0.96) | 80.2 (0.82) | 111.8 (1.15) | 97.3 | 81.4 (0.84) | 112.0 (1.15) | 94.4 (0.97) | 84.9 (0.87) | 17.6 % |
+| ff | 101.7 (1.16) | 89.2 (1.02) | 72.4 (0.83) | 102.6 (1.17) | 87.3 | 79.5 (0.91) | 97.8 (1.12) | 91.6 (1.05) | 84.0 (0.96) | 17.5 % |
+| sf | 113.7 (1.18) | 98.3 (1.02) | 80.3 (0.83) | 113.6 (1.18) | 96.6 | 84.1 (0.87) | 107.4 (1.11) | 97.1 (1.00) | 88.1 (0.91) | 17.7 % |
+| fs | 102.4 (1.14) | 89.8 (1.00) | 75.5 (0.84) | 104.7 (1.16) | 89.9 | 79.9 (0.89) | 100.1 (1.11) | 92.5 (1.03) | 87.2 (0.97) | 16.5 % |
 
-At code 6 the worst deviations are 19.9 % (tt), 20.2 % (ss), 17.8 % (ff), 19.8 % (sf) and 17.6 % (fs). At a fixed temperature the split moves by at most 14 % over the supply range, and by at most 6 % at 27 and 125 C,, because the ramp is a cell current into a capacitor and ends at a threshold that moves with the supply. Over temperature it does not follow: from -40 to 125 C at 1.8 V the cell current falls by about 40 %, the ramp's own fall follows it, but the wordline and access turn-on, the detector, the threshold, the latch and the driver do not slow with it. The 20 % aim is met at code 6 at every process but ss and missed at code 0 at every process (24.4 to 25.9 %); signoff/pending lists it as tracking, and the design notes record the attempts.
+@@PRODUCTION@@
+
+The split at a fixed code stays within 20 % of its 1.8 V, 27 C value at every process, at code 0 and at the production code. It is lowest at 1.62 V, 125 C and highest at -40 C. Over the supply at a fixed temperature it moves by at most 7 % of the 1.8 V, 27 C value at -40 and 27 C and by up to 13 % at 125 C (ff and fs), because the cascode switches of the ramp swing it by about a threshold before it follows the cell copies, and that part does not shrink at low supply. Over temperature the ramp and its start lengthen with the cell current, but the replica line, the detector, the threshold stage and the SAE driver do not (make stages, table in the design notes), which leaves 16 to 19 % from -40 to 125 C.
 
 ## Crossings
 
@@ -222,39 +224,43 @@ The flow's step that redefines the clock after global routing drops the clock's 
 
 ## Power
 
-The power bench (50 MHz, alternating write and read, every bit changing) reads 196.0 uW at tt with the extracted sub-block (results table). `make powerblocks` repeats it with each block class on its own supply (build/runs/pb7, extracted sub-block, production code 3), against the architecture's per-block budget:
+The power bench (50 MHz, alternating write and read, every bit changing) reads @@POWER@@ uW at tt with the extracted sub-block (results table). `make powerblocks` repeats it with each block class on its own supply (build/powerblocks/blocks, extracted sub-block, production code 3), against the architecture's per-block budget:
 
 | block | current (uA) | budget (uA) |
 |---|---|---|
-| input registers, fifteen | 9.67 | 10 |
-| clock generator | 16.66 | 14 |
-| block select | 13.99 | 9 |
-| SAE timer | 12.97 | 11 |
-| sense amplifiers, eight | 14.59 | 16 |
-| write drivers, eight | 12.99 | 17 |
-| output latches with the 20 fF loads | 7.61 | 8.5 |
-| sub-blocks, wordline drivers, predecoder | 11.48 + 8.56 + 0.36 = 20.41 | 14 |
-| total | 108.87 uA, 195.97 uW | about 100 uA, 180 uW |
+| input registers, fifteen | 9.64 | 10 |
+| clock generator | 20.14 | 14 |
+| block select | 13.98 | 9 |
+| SAE timer | 13.27 | 11 |
+| sense amplifiers, eight | 15.07 | 16 |
+| write drivers, eight | 13.00 | 17 |
+| output latches with the 20 fF loads | 7.50 | 8.5 |
+| sub-blocks, wordline drivers, predecoder | 8.95 + 8.60 + 0.37 = 17.92 | 14 |
+| total | 110.51 uA, 198.92 uW | about 100 uA, 180 uW |
 
-The timer draws 4.3 uA more than the first timer (8.67 uA, build/runs/pb5), because its output stage, the NOR of the latch and the closed window that drives SAE into the eight amplifiers, switches two wide series PMOS devices (33.6 and 16.8 um) every read. With the first timer and the schematic sub-block the total was 177.9 uW (build/runs/pb6); the drawn bitlines, wordlines and dummy wordlines add 11.4 uW. The total meets the 200 uW limit by 4 uW. The clock generator, the block select, the timer and the array stay above their budgets, and the 180 uW target is listed in signoff/pending. doc/design_notes.rst records the attempts.
+Against the design before the precharge was timed from the wordline and the timer was redesigned (108.87 uA, 195.97 uW, build/runs/pb7), the sub-blocks draw 2.5 uA less, because the selected row no longer fights the returning precharge, and the clock generator 3.5 uA more, of which the wordline copy that times the precharge and the write mux takes about 3 uA (copy_wl, copy_blk, copy_wlb, copy_bn, ready and the held write window below). The timer draws 0.3 uA more: its output stage is now one inverter after a NAND, but its hold stack carries a crowbar current through the cell copies from the opening of the window until a detector fires (about 100 fC a read, design notes). The total meets the 200 uW limit by 1.1 uW. The clock generator, the block select, the timer and the array stay above their budgets, and the 180 uW target is listed in signoff/pending with the attempts in the design notes.
 
-After the class totals, `make powerblocks` runs the same stimulus on benches/power_nodes.sp (bench powernodes), in which the clock generator and the block select are replaced by generated copies (benches/gen_power_nodes.py) that feed every gate and every transistor sourced from vdd through a 0 V source of its own. Each source's average current is the charge switched on that gate's output node, its short-circuit current and its internal nodes, so the table lists the current and the charge per 20 ns cycle for every output node, and the rest of the block's supply (current drawn past these sources) must stay near zero. The target then sets the two runs' block totals side by side. At tt (build/helper_power/run1) the nodes account for the whole supply of both blocks, and the totals differ from the powerblocks run by -0.004 uA (clock generator, 16.653 uA) and +0.001 uA (block select, 13.992 uA). The largest nodes are:
+After the class totals, `make powerblocks` runs the same stimulus on benches/power_nodes.sp (bench powernodes), in which the clock generator and the block select are replaced by generated copies (benches/gen_power_nodes.py) that feed every gate and every transistor sourced from vdd through a 0 V source of its own. Each source's average current is the charge switched on that gate's output node, its short-circuit current and its internal nodes, so the table lists the current and the charge per 20 ns cycle for every output node, and the rest of the block's supply (current drawn past these sources) must stay near zero. The target then sets the two runs' block totals side by side. At tt (build/powerblocks/nodes) the nodes account for the whole supply of both blocks (the rest is 0.0002 uA for the clock generator and 0.0000 uA for the block select). The largest nodes are:
 
 | block | node | current (uA) | charge per cycle (fC) |
 |---|---|---|---|
-| clock generator | spre_b, to the eight amplifiers | 2.14 | 42.7 |
-| clock generator | wl_en | 1.66 | 33.3 |
-| clock generator | wr_en, to the eight write drivers | 1.33 | 26.6 |
-| clock generator | acc | 1.10 | 22.1 |
+| clock generator | spre_b, to the eight amplifiers | 2.11 | 42.3 |
+| clock generator | wl_en | 1.79 | 35.8 |
+| clock generator | wr_en, to the eight write drivers | 1.43 | 28.6 |
+| clock generator | copy_wl, the wordline copy | 1.39 | 27.8 |
+| clock generator | acc | 1.22 | 24.4 |
 | clock generator | pre_off | 1.01 | 20.3 |
+| clock generator | rd_acc | 0.92 | 18.4 |
 | clock generator | rmux_en | 0.82 | 16.4 |
-| clock generator | c0 to c4 and clkd, the clock delay | 1.94 | 38.8 |
-| block select | pre_b0 to pre_b3 | 3.53 | 70.6 |
-| block select | blk0 to blk3 | 2.66 | 53.1 |
-| block select | wmux0 to wmux3 | 2.26 | 45.1 |
-| block select | rmux_b0 to rmux_b3 | 1.70 | 34.0 |
-| block select | dblk0 to dblk3 | 1.31 | 26.2 |
-| block select | internal nodes (sel, pn, bn, wn, dn) | 2.54 | 50.8 |
+| clock generator | wr_hold_p, inside the held write window | 0.74 | 14.8 |
+| clock generator | copy_blk, copy_wlb and copy_bn | 1.21 | 24.2 |
+| clock generator | c0 to c4 and clkd, the clock delay | 1.94 | 38.7 |
+| block select | pre_b0 to pre_b3 | 3.52 | 70.5 |
+| block select | blk0 to blk3 | 2.64 | 52.9 |
+| block select | wmux0 to wmux3 | 2.26 | 45.3 |
+| block select | rmux_b0 to rmux_b3 | 1.70 | 33.9 |
+| block select | dblk0 to dblk3 | 1.32 | 26.4 |
+| block select | internal nodes (sel, pn, bn, wn, dn) | 2.54 | 50.7 |
 
 The stimulus visits the four blocks in turn, so the four lines of each kind draw the same current to within 2 %.
 
