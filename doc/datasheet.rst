@@ -3,7 +3,7 @@ Raven-Quad 32 x 8 SRAM macro
 
 Raven-Quad is a synchronous single-port SRAM of 32 words by 8 bits on SKY130, for handheld processor chips. It works from 1.62 to 1.98 V and from -40 to 125 C. The 256 cells form four sub-blocks of 8 x 8, each with its own bitlines, precharge and replica column; A[4:3] select the sub-block and A[2:0] its row, so an access moves one wordline of eight cells and eight bitline pairs. Sense enable is self-timed by the replica column of the selected sub-block and a delay stage with a 3-bit trim on pins, set once in production.
 
-Every figure below names the run that made it and says whether it comes from the transistors with the extracted sub-block (the drawn 8 x 8 sub-block from its extracted netlist, the periphery from its schematic), from a schematic, or from the read model. Limits are the specification's. The sign-off run is ``signoff run signoff/raven_quad.toml`` inside ``.ci/run`` on a clean clone of commit 1855f91 at the five corners of the locked limits: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf (1.98 V, -40 C) and fs (1.62 V, 125 C), where sf is fast NMOS with slow PMOS.
+Every figure below names the run that made it and says whether it comes from the transistors with the extracted sub-block (the drawn 8 x 8 sub-block from its extracted netlist, the periphery from its schematic), from a schematic, or from the read model. Limits are the specification's. The sign-off run is ``signoff run signoff/raven_quad.toml`` inside ``.ci/run`` on a clean clone of commit 4145f82 at the five corners of the locked limits: tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 125 C), sf (1.98 V, -40 C) and fs (1.62 V, 125 C), where sf is fast NMOS with slow PMOS.
 
 Pins
 ----
@@ -65,7 +65,7 @@ Inputs are driven through 50 ohm with 50 ps edges, with 20 fF on each output. Th
      - basis
    * - CLK high, least
      - 5.0 ns
-     - slowest read to the output latch, 3.99 ns at ss (pattern, extracted, CI run)
+     - slowest read to the output latch, 4.07 ns at ss (pattern, extracted, CI run)
    * - CLK high, most
      - none
      - clkhigh: a read, a write and a read back with 1 us of CLK high, 0 errors and one SAE pulse a read at every corner (extracted)
@@ -80,12 +80,12 @@ Inputs are driven through 50 ohm with 50 ps edges, with 20 fF on each output. Th
      - the pattern bench changes inputs at the falling edge
    * - hold of CEN, WEN, A, D after CLK rise
      - 0.3 ns
-     - holdwake: a read with CEN rising 0.3 ns after the edge moves SAE by 0.015 trim step at ss, 1.62 V, 125 C (extracted, CI run)
+     - holdwake: a read with CEN rising 0.3 ns after the edge moves SAE by 0.028 trim step at ss, 1.62 V, 125 C (extracted, CI run)
    * - t_wake, CEN fall to CLK rise after a deselected cycle or standby
      - 3.0 ns
-     - holdwake: the first read after standby moves SAE by 0.029 trim step (extracted, CI run); equal to the setup time
+     - holdwake: the first read after standby moves SAE by 0.036 trim step (extracted, CI run); equal to the setup time
    * - access time, CLK rise to Q, 20 fF
-     - 3.99 ns worst
+     - 4.07 ns worst
      - at most 6 ns (specification); per corner below
 
 Trim
@@ -102,30 +102,30 @@ TRIM sets the delay from the replica trip to SAE in binary-weighted steps of 77 
      - split at that code, smallest / largest (mV)
      - production code
    * - tt
-     - 80.5
+     - 81.9
      - 2
-     - 109.4 / 120.8
+     - 105.7 / 135.7
      - 3
    * - ss
-     - 82.8
+     - 80.4
      - 2
-     - 110.0 / 119.4
+     - 107.2 / 135.3
      - 3
    * - ff
-     - 79.8
+     - 79.3
      - 2
-     - 109.3 / 116.6
+     - 106.4 / 132.9
      - 3
    * - sf
-     - 87.1
-     - 1
-     - 101.0 / 119.6
+     - 84.9
      - 2
-   * - fs
-     - 74.6
-     - 2
-     - 102.0 / 108.6
+     - 120.2 / 144.6
      - 3
+   * - fs
+     - 77.4
+     - 3
+     - 119.1 / 141.8
+     - 4
 
 Code 0 reads below the 100 mV point at every process, so the rule finds it from below. The split against the code from readrun at 1.8 V, 27 C (make tracking, build/tracking, extracted sub-block):
 
@@ -134,7 +134,7 @@ Code 0 reads below the 100 mV point at every process, so the rule finds it from 
 Electrical characteristics
 --------------------------
 
-Figures at the five corners, with the production codes (trimmed: 3 at tt, ss, ff and fs, 2 at sf) and, where the specification asks for it, code 4 (untrimmed) beside them. The trimmed figures are the CI run's (1855f91); the untrimmed ones come from the pattern bench at code 4 at each corner (build/untrimmed_a, _b and _c), run with the 250 ps largest step and default tolerances that the bench used before its solver settings changed. Both are transistor runs of the whole macro with the extracted sub-block, 20 fF on each output.
+Figures at the five corners, with the production codes (trimmed: 3 at tt, ss, ff and sf, 4 at fs) and, where the specification asks for it, code 4 (untrimmed) beside them. The trimmed figures are the CI run's (4145f82); the untrimmed ones come from the pattern bench at code 4 at each corner (build/untrimmed_a and _b) with the CI deck's settings. Both are transistor runs of the whole macro with the extracted sub-block, 20 fF on each output.
 
 .. list-table::
    :header-rows: 1
@@ -155,25 +155,25 @@ Figures at the five corners, with the production codes (trimmed: 3 at tt, ss, ff
      - 0 / 0
      - 0
    * - access time, CLK to Q, trimmed / code 4 (ns)
-     - 2.62 / 2.70
-     - 3.99 / 4.16
-     - 1.99 / 2.06
-     - 2.09 / 2.20
-     - 3.21 / 3.39
+     - 2.66 / 2.74
+     - 4.07 / 4.16
+     - 2.08 / 2.13
+     - 2.18 / 2.23
+     - 3.52 / 3.52
      - at most 6
    * - split at SAE, smallest, trimmed / code 4 (mV)
-     - 120.6 / 134.5
-     - 146.1 / 158.2
-     - 107.0 / 121.9
-     - 136.9 / 172.7
-     - 86.0 / 100.2
+     - 131.8 / 143.1
+     - 149.3 / 164.0
+     - 118.7 / 133.5
+     - 166.5 / 178.8
+     - 112.8 / 112.8
      - at least 80
    * - split at SAE, largest, trimmed / code 4 (mV)
-     - 140.3 / 162.1
-     - 170.0 / 188.6
-     - 122.3 / 142.3
-     - 154.6 / 205.4
-     - 103.6 / 120.6
+     - 152.6 / 170.6
+     - 179.0 / 194.7
+     - 146.5 / 161.4
+     - 192.7 / 211.6
+     - 136.2 / 136.2
      - at most 300
    * - read SNM at 1.62 V, worse of -40 and 125 C, bitcell schematic (snm, mV)
      - 467.5
@@ -183,14 +183,14 @@ Figures at the five corners, with the production codes (trimmed: 3 at tt, ss, ff
      - 505.3
      - at least 130
    * - sense-amplifier offset sigma, 30 seeds, amplifier schematic (offset, mV)
-     - 6.76
+     - 6.67
      -
      -
      -
      -
      - at most 12
    * - power, 50 MHz, alternating write and read (power, uW)
-     - 196.0
+     - 198.9
      -
      -
      -
@@ -199,12 +199,12 @@ Figures at the five corners, with the production codes (trimmed: 3 at tt, ss, ff
    * - standby leakage, 1.98 V, 125 C, CLK stopped (leakage, uA)
      - 
      - 
-     - 1.50
+     - 1.48
      -
      -
      - at most 25
    * - read energy, and against all four sub-blocks enabled (energy)
-     - 5.10 pJ, 56.5 %
+     - 58.5 %
      -
      -
      -
@@ -218,9 +218,9 @@ Figures at the five corners, with the production codes (trimmed: 3 at tt, ss, ff
      - 0
      - 0, stretch
 
-The split grows with the code: at code 4 the smallest split sits 12 to 36 mV higher and the access is 0.07 to 0.18 ns longer. The specification's supply and temperature ranges are also covered at their crossings (ss, ff and sf at 1.62 V, 125 C and fs at 1.62 V, -40 C): 0 errors, access at most 3.93 ns, smallest split 95.5 to 124.5 mV at ff, sf and fs and 91.4 mV at ss (pattern bench, README).
+The split grows with the code: at code 4 the smallest split sits 11 to 15 mV higher at tt, ss, ff and sf and the access is 0.05 to 0.09 ns longer; code 4 is fs's production code. The specification's supply and temperature ranges are also covered at their crossings (ss, ff and sf at 1.62 V, 125 C and fs at 1.62 V, -40 C): 0 errors, access at most 4.03 ns, smallest split 102.0 to 143.9 mV (make crossings, README).
 
-A read of bit 0 at tt on the earlier timer at its code 1 (the model bench's transistor read, extracted, make plots; not made again on the present timer): the wordline rises about 1 ns after CLK, the sense line falls by about 140 mV, and SAE fires about 0.8 ns after the wordline.
+A read of bit 0 at tt at the production code 3 (the model bench's transistor read, extracted sub-block, make plots, build/plots): the wordline rises about 1.1 ns after CLK, SAE fires about 0.8 ns after the wordline (804.6 ps from wordline to SAE), and the sense line has fallen by about 145 mV when it does.
 
 .. image:: read_waveforms.png
 
@@ -229,7 +229,7 @@ Read model and failure probability
 
 The read model (model/, a Python model, not a circuit simulation) takes the split as the cell's read current times the development time over the sense-node capacitance, split = I_cell t_dev / C_sense. t_dev runs from the point where the cell current reaches half its value to SAE at the applied code, less the lag of the shared sense line behind the local bitline through the read mux. A bit fails when its split falls short of the sense amplifier's offset; the split's spread comes from the cell-current and wordline-to-SAE sigmas and the offset's from the offset bench, each over 30 fixed-seed samples at the corner (make mismatch, doc/mismatch.csv). A read fails when any of its 8 bits does, the macro when any of its 256 cells does.
 
-The model bench takes the inputs at each corner from block runs with ideal control edges on the extracted sub-block and compares the model with the smallest split of a transistor read through the real clock generator, block select and precharge (CI run 1855f91, extracted sub-block, production codes):
+The model bench takes the inputs at each corner from block runs with ideal control edges on the extracted sub-block and compares the model with the smallest split of a transistor read through the real clock generator, block select and precharge (CI run 4145f82, extracted sub-block, production codes):
 
 .. list-table::
    :header-rows: 1
@@ -244,52 +244,52 @@ The model bench takes the inputs at each corner from block runs with ideal contr
      - transistor split (mV)
      - error (%)
    * - tt
-     - 37.6
+     - 38.2
      - 157.1
-     - 155.4
-     - 737.0
-     - 532.9
-     - 127.4
-     - 130.6
-     - 2.40
+     - 166.5
+     - 804.6
+     - 599.0
+     - 145.8
+     - 146.2
+     - 0.28
    * - ss
-     - 31.7
+     - 31.8
      - 159.3
-     - 216.3
-     - 1081.2
-     - 827.4
-     - 164.8
-     - 151.9
-     - 8.50
+     - 227.6
+     - 1149.0
+     - 895.5
+     - 179.0
+     - 165.8
+     - 7.93
    * - ff
-     - 41.8
+     - 42.2
      - 157.7
-     - 129.1
-     - 580.1
-     - 382.1
-     - 101.2
-     - 116.6
-     - 13.16
+     - 142.7
+     - 665.7
+     - 467.5
+     - 125.0
+     - 139.9
+     - 10.63
    * - sf
-     - 63.8
-     - 158.3
-     - 105.7
-     - 509.6
-     - 310.3
-     - 125.1
-     - 145.3
-     - 13.90
+     - 65.0
+     - 159.2
+     - 113.4
+     - 612.0
+     - 398.5
+     - 162.8
+     - 180.4
+     - 9.75
    * - fs
      - 21.0
      - 156.7
-     - 217.3
-     - 979.5
-     - 723.0
-     - 97.0
-     - 99.1
-     - 2.16
+     - 235.7
+     - 1211.4
+     - 965.0
+     - 129.6
+     - 132.8
+     - 2.41
 
-The specification allows 15 %. The worst error, 13.9 % at sf, is the equation's: at ff and sf the block runs with ideal edges agree with the transistor read within 1.2 %, and the model takes the sense line's lag (99 to 107 ps) off a development time of only 310 to 380 ps, while the line develops during part of that lag.
+The specification allows 15 %. The worst error, 10.63 % at ff, is the equation's: at ff and sf the block runs with ideal edges agree with the transistor read within 0.3 %, and the model takes the sense line's lag off a development time of only 400 to 470 ps there (CI run of 4145f82, extracted sub-block).
 
 ``make sweeps`` gives the model's failure probability against code, supply and temperature at every process (doc/model_sweeps.csv and the figure below, from the model with block runs of build/sweeps on the extracted sub-block). The sweeps were made on the earlier timer with its production code 1 and were not made again on the present timer and codes. On that timer the smallest model split over 1.62 to 1.98 V and -40 to 125 C was 105.0 mV (fs, 1.62 V, 125 C), and the largest failure probability of a macro read (any of the 256 cells) 10^-47.7 (ss, 1.62 V, 125 C). On the present design the offset sigma is 6.6 to 6.9 mV and the split's sampled sigma 2.6 to 6.2 mV (make mismatch), small against a split of 90 mV or more, so the probability is set by the tail of a normal distribution far beyond any sampled case; it says that the split, not mismatch, limits the read.
 
@@ -335,7 +335,7 @@ rtl/rq_bist.sv is a synthesisable self-test controller for the chip's logic to p
 
 A run takes 219 cycles (1.752 us at 8 ns): the checkerboard and its inverse, each written to all 32 words and read back, a different value in every word so that aliased rows fail, and in each sub-block a write followed at once by a read of opposite data on the same bitlines, in both polarities. It tests at the applied trim code and does not search the trim.
 
-Its bench (Icarus, against a behavioural macro) passes a good macro and reports the expected first address and bits for eight defective ones, with 0 failures; the reset test finds no unknown or floating output (logic and reset rows). The stock OpenROAD flow on sky130hd (flow/run.sh, slow and fast corners, 5 % derate, 8.0 ns clock with 5.0 ns high, the macro's setup, hold and access on the pins) gives 383 cells (3224 um2, 96 of them taps) on an 88 x 88 um die, no route or antenna violation, a worst setup slack of 1.40 ns and a worst hold slack of 0.115 ns (CI run 1855f91).
+Its bench (Icarus, against a behavioural macro) passes a good macro and reports the expected first address and bits for eight defective ones, with 0 failures; the reset test finds no unknown or floating output (logic and reset rows). The stock OpenROAD flow on sky130hd (flow/run.sh, slow and fast corners, 5 % derate, 8.0 ns clock with 5.0 ns high, the macro's setup, hold and access on the pins) gives 383 cells (3224 um2, 96 of them taps) on an 88 x 88 um die, no route or antenna violation, a worst setup slack of 1.40 ns and a worst hold slack of 0.115 ns (CI run 4145f82).
 
 
 Area and layout
@@ -348,6 +348,6 @@ The sub-block is drawn under the kit's logic rules (layout/rq_subblock.py) and i
 Open items
 ----------
 
-These design aims of the project are not yet met, and signoff/pending lists them with their figures: power within the 180 uW design target (196.0 uW), tracking of the split within 20 % over supply and temperature at a fixed code (24.4 to 25.9 % at code 0, 17.6 to 20.2 % at code 6), the pattern bench's split within 3 mV of a fine-step run (up to 9.0 mV), a lighter sense node, an access of at most 3.3 ns at the worst corner (3.99 ns), a smallest pattern split of 90 mV at every corner (86.0 mV at fs), the whole CI run within 200 CPU minutes with margin (183.8 and 208.4 in two runs of the same benches), and the drawn sense amplifier and timer. The block benches of make crossings and the model's sweeps and plots were not made again on the present timer and codes; where their figures appear above they are marked as the earlier timer's.
+These design aims of the project are not yet met, and signoff/pending lists them with their figures: power within the 180 uW design target (198.9 uW), the pattern bench's split within 5 mV of a run at a 1e-15 C charge tolerance read by read (up to 9.7 mV at fs), a lighter sense node, an access of at most 3.3 ns at the worst corner, the whole CI run within the 150 CPU-minute aim (164.4), and the drawn sense amplifier and timer. The model's sweeps were not made again on the present timer and codes; where their figures appear above they are marked as the earlier timer's.
 
 No row is out of reach.

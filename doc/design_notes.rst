@@ -337,7 +337,7 @@ Run as a new user would, on a fresh clone with an empty HOME, ``make pattern`` b
 Sense-enable delay that still did not follow the cell over temperature
 ----------------------------------------------------------------------
 
-The window-gated timer kept its split at a fixed code within 0.74 to 1.26 of its 1.8 V, 27 C value (make tracking), because the wordline-to-SAE time rose far less than the cell current fell when hot. The stage bench (benches/stages.sp, readrun's circuit with each stage probed, tt, 1.8 V, code 0, extracted sub-block, timer schematic) reproduces it on the timer before this change (build/stages_before, the same deck with the detector node named det):
+The window-gated timer kept its split at a fixed code within 0.74 to 1.26 of its 1.8 V, 27 C value (make tracking), because the wordline-to-SAE time rose far less than the cell current fell when hot. The stage bench (benches/stages.sp, readrun's circuit with each stage probed, tt, 1.8 V, code 0, extracted sub-block, timer schematic) reproduces it on the timer before this change (build/stages_before in a working copy of 9bb02d8, the same deck with the detector node named det):
 
 .. list-table::
    :header-rows: 1

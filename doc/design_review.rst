@@ -182,3 +182,43 @@ The design that signed off first on both configurations was reviewed by reading 
      - minor
      - The README and the datasheet say so and why.
      - README "Stability and start-up"
+
+Review of the window-gated timer
+--------------------------------
+
+The design as landed with the window-gated timer was reviewed with its stages probed, the register race bench with the wordline and precharge probed, whole-macro runs at a finer charge tolerance and a clean-clone CI run. No row of the specification failed. The fixes below were each preceded by a run that reproduces the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R5-1
+     - The replica path did not follow the cell: at tt, 1.8 V, code 0 the cell current fell 39 % from -40 to 125 C while the wordline-to-SAE time rose 9 %, so the split fell from 103.4 to 64.8 mV.
+     - serious
+     - Reproduced with the stage bench on the timer before the change (build/stages_before in a working copy of 9bb02d8: 103.4, 87.0 and 64.8 mV). The ramp is discharged by eight cell copies behind four cascode switches whose common node is held at the supply until a detector fires, each replica line has its own detector, and the copies let go at SAE. At tt, 1.8 V, code 0 the split is now 109.3, 95.3 and 80.2 mV (build/stages). The replica line and the detector still do not follow the cell, and the stage voltages still move with temperature; the design notes give both stage tables.
+     - make tracking: within 16.5 to 18.1 % at code 0 and 16.6 to 19.1 % at the production code at every process (build/tracking); make stages; make trim
+   * - R5-2
+     - The selected block's precharge returned 316 (tt) and 390 ps (ss) before its wordline was below 0.4 V, and the write mux let go before the wordline was half down.
+     - serious
+     - Reproduced with the overlap bench on the clock generator before the change (-286.5 ps at tt, -361.9 ps at ss, build/r52/before). The clock generator holds a copy of one row's block line and wordline driver with a quarter of a wordline's access gates; the precharge returns once the copy is down and, on a write, the write enable has fallen, and the write enable is held until the copy is down.
+     - rows precharge_after_wordline and write_mux_after_wordline (overlap bench, at least 0 ps at every corner); make crossings runs the bench at the four crossings
+   * - R5-3
+     - Power at tt was 196.0 uW against 200 uW, with the clock generator, block select and timer above their budgets.
+     - serious
+     - Not met. The timer's output stage is now a NAND into one inverter, and the overlap of R5-2 is gone (the sub-blocks draw 2.7 uA less), but the wordline copy adds 2.8 uA to the clock generator and the timer's hold stack draws a crowbar current until a detector fires (about 100 fC a read). Four attempts are recorded in the design notes, the best 198.9 uW (CI run of 4145f82); listed as power_budget.
+     - power row; make powerblocks with the charge of the clock generator and block select by node (build/powerblocks)
+   * - R5-4
+     - The pattern bench's smallest split at fs lay about 10 mV below a run at a 1e-15 C charge tolerance, inside the margin to 80 mV.
+     - moderate
+     - The pattern bench at a 1e-15 C charge tolerance (bench pattern_fine, make agreement) is set read by read beside the CI run: at fs, 1.62 V, 125 C the CI run's smallest split is 112.8 mV against 113.6 mV, a read's split differs by -9.7 to +4.3 mV and SAE is 79 to 195 ps later; at tt +2.5 mV, -7.4 to +8.6 mV and 46 to 114 ps. The README gives both beside the CI figures. With the new timer the smallest CI split is 112.8 mV (fs) over the five corners and 102.6 mV at ss, 1.62 V, 125 C, the largest 192.7 mV (sf), make mismatch gives at least 128.2 mV in 30 samples at every corner, and every crossing reads at least 102.0 mV (make crossings). split_agreement stays pending, because a read's difference exceeds 5 mV.
+     - make agreement (pattern_fine at tt and fs) beside the CI run, README; make crossings; make mismatch
+   * - R5-5
+     - .ci/run took 182.7 CPU minutes against 200, with little room for the new benches.
+     - moderate
+     - The new benches (overlap, 1.6 minutes) were kept short, and the pattern runs took 114 minutes in place of 139.5. A clean clone of 4145f82 with an empty HOME ran .ci/run to exit 0 in 164.4 CPU minutes (58.8 minutes, with other runs of the project sharing the machine at a lower priority), both configurations SIGNOFF PASS. ci_time stays pending against the project's 150 aim.
+     - the README's run-time table, from a clean-clone run

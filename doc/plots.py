@@ -24,7 +24,16 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 ROW = re.compile(r"^([0-7])\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
+def applied_code(run):
+    """The trim code that the model bench applied, from its printed figures."""
+    found = re.search(r"^applied_code = (\d+)", (run / "command.log").read_text(), re.MULTILINE)
+    if not found:
+        raise MeasurementError(f"{run / 'command.log'}: no applied_code")
+    return int(found.group(1))
+
+
 def read_waveforms(run, out):
+    code = applied_code(run)
     wave = read_wrdata(run / "model_read.dat", ["time", "v(xdut.wl0_0)", "v(xdut.sae)", "v(xdut.sbl0)", "v(xdut.sblb0)"])
     time = wave["time"] * 1e9
     window = (time > 28.5) & (time < 32.0)
@@ -40,7 +49,7 @@ def read_waveforms(run, out):
     lower.legend(fontsize=8)
     for axis in (upper, lower):
         axis.grid(True, alpha=0.3)
-    figure.suptitle("Read at tt, code 1, extracted sub-block (model bench read)", fontsize=9)
+    figure.suptitle(f"Read at tt, code {code}, extracted sub-block (model bench read)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
 

@@ -213,6 +213,26 @@ def compare(reference, run):
     return len(common), max(sae, key=abs), max(split, key=abs)
 
 
+def differences(reference, run):
+    """Signed differences of run against reference over the reads held by both:
+    (lowest, median, highest) of the sense-enable time (ps) and of the smallest
+    split (mV), and the smallest split of each record (mV)."""
+    common = sorted(set(reference) & set(run))
+    if not common:
+        raise MeasurementError("the two records share no read")
+
+    def spread(values):
+        ordered = sorted(values)
+        middle = len(ordered) // 2
+        median = ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
+        return ordered[0], median, ordered[-1]
+
+    sae = spread([(run[k][0] - reference[k][0]) * 1e12 for k in common])
+    split = spread([run[k][1] - reference[k][1] for k in common])
+    smallest = (min(reference[k][1] for k in common), min(run[k][1] for k in common))
+    return sae, split, smallest
+
+
 def compare_main(argv):
     """compare REFERENCE.dat RUN.dat VDD [SEQUENCE]: prints the largest differences."""
     if len(argv) not in (3, 4):
@@ -225,6 +245,7 @@ def compare_main(argv):
         reference = read_points(read_wrdata(argv[0]), edges, vdd)
         run = read_points(read_wrdata(argv[1]), edges, vdd)
         count, sae, split = compare(reference, run)
+        sae_spread, split_spread, smallest = differences(reference, run)
     except ValueError:
         print(f"rqmeasure.pattern: supply {argv[2]!r} is not a number", file=sys.stderr)
         return 1
@@ -234,6 +255,11 @@ def compare_main(argv):
     print(f"reads_compared = {count}")
     print(f"sae_difference_max_ps = {sae:.2f}")
     print(f"split_difference_max_mv = {split:.2f}")
+    for name, values, unit in (("sae_difference", sae_spread, "ps"), ("split_difference", split_spread, "mv")):
+        for label, value in zip(("low", "median", "high"), values):
+            print(f"{name}_{label}_{unit} = {value:.2f}")
+    print(f"split_smallest_reference_mv = {smallest[0]:.2f}")
+    print(f"split_smallest_run_mv = {smallest[1]:.2f}")
     return 0
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rqmeasure.pattern import Edge, analyse, compare, main, read_points, read_sequence
+from rqmeasure.pattern import Edge, analyse, compare, differences, main, read_points, read_sequence
 from rqmeasure.waveform import MeasurementError, read_wrdata
 
 VDD = 1.8
@@ -285,6 +285,21 @@ def test_read_points_fail_without_sense_enable():
         read_points(waveform(reads), edges_of(reads), VDD)
 
 
+def test_differences_spread_in_both_orders():
+    reference = {0: (1.0e-9, 100.0), 1: (1.1e-9, 120.0), 2: (1.2e-9, 90.0)}
+    run = {0: (1.02e-9, 96.0), 1: (1.05e-9, 121.0), 2: (1.3e-9, 80.0), 5: (2e-9, 10.0)}
+    sae, split, smallest = differences(reference, run)
+    assert sae == pytest.approx((-50, 20, 100), abs=1e-6)
+    assert split == pytest.approx((-10, -4, 1), abs=1e-9)
+    assert smallest == (90.0, 80.0)
+    sae, split, smallest = differences(run, reference)
+    assert sae == pytest.approx((-100, -20, 50), abs=1e-6)
+    assert split == pytest.approx((-1, 4, 10), abs=1e-9)
+    assert smallest == (80.0, 90.0)
+    with pytest.raises(MeasurementError):
+        differences({0: (1e-9, 100.0)}, {1: (1e-9, 100.0)})
+
+
 def test_compare_fails_with_no_common_read():
     with pytest.raises(MeasurementError):
         compare({0: (1e-9, 100.0)}, {1: (1e-9, 100.0)})
@@ -301,6 +316,10 @@ def test_compare_command(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "reads_compared = 2" in out
     assert "split_difference_max_mv = 3.00" in out
+    assert "split_difference_high_mv = 3.00" in out
+    assert "split_difference_low_mv = 0.00" in out
+    assert "split_smallest_reference_mv = 100.00" in out
+    assert "split_smallest_run_mv = 103.00" in out
     (tmp_path / "run.dat").write_text("time v(clk)\n0 0\n1e-9 garbled\n")
     assert main(["compare", str(tmp_path / "reference.dat"), str(tmp_path / "run.dat"), "1.8", str(sequence)]) == 1
     assert main(["compare", str(tmp_path / "reference.dat"), str(tmp_path / "missing.dat"), "1.8", str(sequence)]) == 1

@@ -36,22 +36,22 @@ Raven-Quad is a synchronous single-port SRAM hard macro of 32 words by 8 bits on
 
 Every figure below names the run that made it. "Extracted" means that the sub-block is simulated from the netlist extracted from its drawn layout, with the periphery on its schematic. The limits are the specification's.
 
-The table comes from `signoff run signoff/raven_quad.toml` and `signoff run signoff/rq_subblock.toml` inside `.ci/run` on a clean clone of commit 1855f91, at the five corners of the locked limits (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.98 V -40 C, fs 1.62 V 125 C), with the extracted sub-block and the production codes of trim/codes.spice (code 3 at tt, ss, ff and fs, code 2 at sf). "Worst" is the worst corner. Both configurations end SIGNOFF PASS: every row of the specification is met at every corner, the faults fail their rows, and the drawn sub-block is clean in DRC and matches in LVS. Only a last line of SIGNOFF PASS from `signoff run` is signed off; signoff/pending still lists the project's own design aims that are not met, which are not rows of the specification.
+The table comes from `signoff run signoff/raven_quad.toml` and `signoff run signoff/rq_subblock.toml` inside `.ci/run` on a clean clone of commit 4145f82, at the five corners of the locked limits (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.98 V -40 C, fs 1.62 V 125 C), with the extracted sub-block, the periphery on its schematic and the production codes of trim/codes.spice (code 3 at tt, ss, ff and sf, code 4 at fs). "Worst" is the worst corner. Both configurations end SIGNOFF PASS: every row of the specification is met at every corner, the faults fail their rows, and the drawn sub-block is clean in DRC and matches in LVS. Only a last line of SIGNOFF PASS from `signoff run` is signed off; signoff/pending still lists the project's own design aims that are not met, which are not rows of the specification.
 
 | row | limit | tt | ss | ff | sf | fs | worst | status |
 |---|---|---|---|---|---|---|---|---|
 | errors, all 256 bits, three patterns (pattern) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| access time, CLK to Q, 20 fF (pattern) | at most 6 ns | 2.62 | 3.99 | 1.99 | 2.09 | 3.21 | 3.99 ns | met |
-| split at sense enable, smallest (pattern) | at least 80 mV | 120.6 | 146.1 | 107.0 | 136.9 | 86.0 | 86.0 mV | met |
-| split at sense enable, largest (pattern) | at most 300 mV | 140.3 | 170.0 | 122.3 | 154.6 | 103.6 | 170.0 mV | met |
+| access time, CLK to Q, 20 fF (pattern) | at most 6 ns | 2.66 | 4.07 | 2.08 | 2.18 | 3.52 | 4.07 ns | met |
+| split at sense enable, smallest (pattern) | at least 80 mV | 131.8 | 149.3 | 118.7 | 166.5 | 112.8 | 112.8 mV | met |
+| split at sense enable, largest (pattern) | at most 300 mV | 152.6 | 179.0 | 146.5 | 192.7 | 136.2 | 192.7 mV | met |
 | read SNM at 1.62 V, worse of -40 and 125 C, bitcell schematic (snm) | at least 130 mV | 467.5 | 480.8 | 451.7 | 419.4 | 505.3 | 419.4 mV | met |
-| sense-amplifier offset sigma, 30 seeds, amplifier schematic (offset) | at most 12 mV | 6.76 | | | | | 6.76 mV | met |
-| power, 50 MHz, alternating write and read (power) | at most 200 uW | 196.0 | | | | | 196.0 uW | met |
-| standby leakage, 1.98 V, 125 C (leakage) | at most 25 uA | | | 1.50 | | | 1.50 uA | met |
-| read energy against all sub-blocks enabled, stretch (energy) | at most 65 % | 56.5 | | | | | 56.5 % | met |
+| sense-amplifier offset sigma, 30 seeds, amplifier schematic (offset) | at most 12 mV | 6.67 | | | | | 6.67 mV | met |
+| power, 50 MHz, alternating write and read (power) | at most 200 uW | 198.9 | | | | | 198.9 uW | met |
+| standby leakage, 1.98 V, 125 C (leakage) | at most 25 uA | | | 1.48 | | | 1.48 uA | met |
+| read energy against all sub-blocks enabled, stretch (energy) | at most 65 % | 58.5 | | | | | 58.5 % | met |
 | retention at 1.2 V, 125 C, stretch (retention) | 0 errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | drawn sub-block alone, extracted, three patterns (subblock) | 0 errors | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| model split against the transistors (model) | at most 15 % | 2.40 | 8.50 | 13.16 | 13.90 | 2.16 | 13.90 % | met |
+| model split against the transistors (model) | at most 15 % | 0.28 | 7.93 | 10.63 | 9.75 | 2.41 | 10.63 % | met |
 | self-test bench failures, no corner (logic) | 0 | 0 | | | | | 0 | met |
 | outputs unknown after reset, no corner (reset) | 0 | 0 | | | | | 0 | met |
 | route and antenna violations, rq_bist (flow) | 0 | 0 | | | | | 0 | met |
@@ -65,15 +65,17 @@ The project's own rows, from the same run:
 |---|---|---|---|
 | clock_high_errors: read, write and read back with 1 us of CLK high (clkhigh) | 0 | 0 at every corner | one extracted sub-block with the real control path |
 | clock_high_sae_pulses: sense-enable pulses in the two held reads (clkhigh) | exactly 2 | 2 at every corner | same |
-| split_low_slow_hot (pattern) | at least 80 mV | 91.4 mV | ss, 1.62 V, 125 C |
+| precharge_after_wordline: the selected precharge gate below vdd - 0.4 V after the wordline is below 0.4 V, the smaller of a write's and a read's end (overlap) | at least 0 ps | 319.7 (tt), 543.7 (ss), 211.7 (ff), 247.4 (sf), 463.5 ps (fs) | the real registers, clock generator, block select and wordline drivers on the extracted sub-block, a read after 3.0 ns of CLK low |
+| write_mux_after_wordline: the write mux gate the same way at the end of a write (overlap) | at least 0 ps | 409.5 (tt), 688.6 (ss), 276.7 (ff), 336.5 (sf), 551.0 ps (fs) | same |
+| split_low_slow_hot (pattern) | at least 80 mV | 102.6 mV | ss, 1.62 V, 125 C |
 | errors_slow_hot (pattern) | 0 | 0 | ss, 1.62 V, 125 C |
-| cen_hold_sae_shift (holdwake) | at most 0.25 trim step | 0.015 step (1.9 ps of 123.1 ps) | ss, 1.62 V, 125 C |
-| wake_sae_shift (holdwake) | at most 0.25 trim step | 0.029 step (3.6 ps of 123.1 ps) | ss, 1.62 V, 125 C |
+| cen_hold_sae_shift (holdwake) | at most 0.25 trim step | 0.028 step | ss, 1.62 V, 125 C |
+| wake_sae_shift (holdwake) | at most 0.25 trim step | 0.036 step | ss, 1.62 V, 125 C |
 | holdwake_errors (holdwake) | 0 | 0 | ss, 1.62 V, 125 C |
 | race_margin: register settling against the edge that takes it (race) | at least 60 ps | 101.8 (tt), 129.7 (ss), 91.9 (ff), 96.7 (sf), 110.8 ps (fs) | the real registers, clock generator, block select and drivers |
 | race_margin_fast_cold (race) | at least 60 ps | 75.7 ps | ff, 1.98 V, -40 C |
 
-The pattern bench writes and reads the checkerboard (even words 0x55, odd words 0xAA), its inverse, and a pass with a different value in every word, and it checks a read of opposite data right after a write in each sub-block. A read takes 5.10 pJ, against 9.03 pJ for the same macro with every sub-block enabled (energy at tt). The smallest split, 86.0 mV at fs, is the production code's: code 3 is what the rule gives for fs at 1.8 V, 27 C (trim codes below), and fs loses about a fifth of its split when hot at low supply. It meets the 80 mV limit but not the project's 90 mV aim, and signoff/pending lists it as split_margin. In every race run the largest glitch on a line that must stay low (the write enables, the write mux, the read and access windows and the block lines) stays below 2.7 mV. The leakage and retention benches start from the checkerboard in every cell and write one word before the hold (doc/design_notes.rst). The three planted faults of this configuration each fail their row in the same run: the bitcell with its pull-down and access sizes swapped (read_snm), the precharge released late, overlapping the wordline (model_split), and the self-test comparing the inverse pass against the true pattern (logic_bench); the drawn sub-block with a missing contact fails lvs in signoff/rq_subblock.toml. Open items are listed in signoff/pending with their reasons and figures.
+The pattern bench writes and reads the checkerboard (even words 0x55, odd words 0xAA), its inverse, and a pass with a different value in every word, and it checks a read of opposite data right after a write in each sub-block. The smallest split of the five corners is 112.8 mV at fs and of the run 102.6 mV at ss, 1.62 V, 125 C, both above the project's 90 mV aim. The power, 198.9 uW, meets the 200 uW limit by 1.1 uW (Power below). The three planted faults of this configuration each fail their row in the same run: the bitcell with its pull-down and access sizes swapped (read_snm), the precharge released late, overlapping the wordline (model_split), and the self-test comparing the inverse pass against the true pattern (logic_bench); the drawn sub-block with a missing contact fails lvs in signoff/rq_subblock.toml. Open items are listed in signoff/pending with their reasons and figures. The clean clone has no ../shared/lock beside it, so its lock check had nothing to compare (N/A).
 
 ## Interface timing
 
@@ -81,14 +83,14 @@ The pattern bench runs every access at the least times below, with inputs driven
 
 | parameter | value | reason |
 |---|---|---|
-| CLK high, least | 5.0 ns | slowest read, CLK rise to Q (3.99 ns at ss, 1.62 V, -40 C, CI run), with margin |
+| CLK high, least | 5.0 ns | slowest read, CLK rise to Q (4.07 ns at ss, 1.62 V, -40 C, CI run), with margin |
 | CLK high, most | none | sense enable fires once an access and the selected block's precharge returns once its wordline has fallen (clkhigh, 1 us of CLK high at every corner and crossing) |
 | CLK low, least | 3.0 ns | bitline and sense-line precharge after a write, ahead of an opposite read |
 | input setup to CLK rise | 3.0 ns | inputs change at the falling edge in the bench |
 | input hold after CLK rise | 0.3 ns | CEN rises at this time after a read (holdwake, pattern) |
 | t_wake, CEN fall to CLK rise after a deselected cycle or standby | 3.0 ns | the input setup time: nothing is biased between accesses, so nothing has to settle |
 
-The holdwake bench (one sub-block with the real registers, clock generator, block select and drivers, 10 ps largest step) compares the sense-enable delay of two reads with an ordinary read of the same word. In the CI run at ss, 1.62 V, 125 C (step 123.1 ps, extracted sub-block) the read with CEN rising at its 0.3 ns hold fires 1.9 ps later, and the first read after 20 ns of standby with CEN falling 3.0 ns ahead fires 3.6 ps later, both under a tenth of a trim step. The pattern bench prints the same two shifts, but its saved points lie 100 to 150 ps apart across the sense-enable edge, so its figures (up to 128 ps) show the bench's resolution, not the circuit.
+The holdwake bench (one sub-block with the real registers, clock generator, block select and drivers, 10 ps largest step) compares the sense-enable delay of two reads with an ordinary read of the same word. In the CI run at ss, 1.62 V, 125 C (extracted sub-block) the read with CEN rising at its 0.3 ns hold fires 0.028 trim step later, and the first read after 20 ns of standby with CEN falling 3.0 ns ahead 0.036 step later, both under a tenth of a trim step. The pattern bench prints the same two shifts, but its saved points lie 100 to 150 ps apart across the sense-enable edge, so its figures (up to 44.5 ps in the CI run) show the bench's resolution, not the circuit.
 
 ## Stability and start-up
 
@@ -121,15 +123,15 @@ Each process takes its trim code by the production rule at 1.8 V and 27 C: the s
 
 Code 0 reads 77.4 (fs) to 84.9 mV (sf) at 1.8 V, 27 C on the whole macro, below the 100 mV point at every process, so the rule finds the point from below: tt, ss, ff and sf pass at code 2 and take code 3, and fs passes at code 3 and takes code 4. In readrun at 1.8 V, 27 C, whose 10 ps largest step resolves the sense-enable edge, code 0 reads 87.3 (ff) to 97.3 mV (ss), below the point at every process, and code 6 reads 189.5 (fs) to 221.4 mV (sf), above it; the step, the mean over codes 0 to 7, is 16.6 (fs) to 20.7 mV (sf), and every step lies within 0.09 of a mean step of the mean (build/tracking). The whole macro's split rises by 9 to 21 mV a code between codes 0 and 3, less evenly than in readrun, because the pattern bench takes the smallest of 256 bits at a sense-enable time interpolated over its coarser steps.
 
-The untrimmed figures use code 4, the middle of the range. They come from the pattern bench at code 4 at each corner (`signoff sim signoff/raven_quad.toml pattern_code --corner P --at code=4`, build/untrimmed_a, _b and _c, extracted sub-block), run with the 250 ps largest step and default tolerances that the pattern bench used before its solver settings changed (design notes):
+The untrimmed figures use code 4, the middle of the range. They come from the pattern bench at code 4 at each corner (`signoff sim signoff/raven_quad.toml pattern_code --corner P --at code=4`, build/untrimmed_a for tt, ss and ff, build/untrimmed_b for sf and fs, extracted sub-block, the CI deck's settings). Code 4 is fs's production code, so its row equals the CI run's:
 
 | corner | errors | access (ns) | split, smallest (mV) | split, largest (mV) |
 |---|---|---|---|---|
-| tt | 0 | 2.70 | 134.5 | 162.1 |
-| ss | 0 | 4.16 | 158.2 | 188.6 |
-| ff | 0 | 2.06 | 121.9 | 142.3 |
-| sf | 0 | 2.20 | 172.7 | 205.4 |
-| fs | 0 | 3.39 | 100.2 | 120.6 |
+| tt | 0 | 2.74 | 143.1 | 170.6 |
+| ss | 0 | 4.16 | 164.0 | 194.7 |
+| ff | 0 | 2.13 | 133.5 | 161.4 |
+| sf | 0 | 2.23 | 178.8 | 211.6 |
+| fs | 0 | 3.52 | 112.8 | 136.2 |
 
 ## Tracking over supply and temperature
 
@@ -157,16 +159,27 @@ The split at a fixed code stays within 20 % of its 1.8 V, 27 C value at every pr
 
 ## Crossings
 
-The pattern bench was run at the crossings of the specification's ranges with each process's production code (`signoff sim signoff/raven_quad.toml pattern_code --corner P --at vdd=V --at temp=T --at code=K`, extracted sub-block); ss, 1.62 V, 125 C is the CI run's row split_low_slow_hot.
+`make -j 3 crossings` runs cellrun, timerrun, readpath, clkhigh, the overlap bench and the pattern bench in the macro's configuration, and the subblock bench in the drawn sub-block's, at the crossings of the specification's ranges that the corners leave out, with each process's production code (build/crossings/P_V_T, extracted sub-block). Every row that these benches carry is met at every crossing.
 
-| crossing | code | pattern errors | access (ns) | split, smallest (mV) | split, largest (mV) | run |
+| crossing | code | pattern errors | access (ns) | split, smallest / largest (mV) | subblock errors, split smallest (mV) | precharge after wordline (ps) | readpath step (mV) |
+|---|---|---|---|---|---|---|---|
+| ss 1.62 V 125 C | 3 | 0 | 4.03 | 102.6 / 128.2 | 0, 117.6 | 573.8 | 14.7 |
+| ff 1.62 V 125 C | 3 | 0 | 2.81 | 102.0 / 124.6 | 0, 119.1 | 309.3 | 14.8 |
+| fs 1.62 V -40 C | 4 | 0 | 3.29 | 143.9 / 170.1 | 0, 158.2 | 448.3 | 16.8 |
+| sf 1.62 V 125 C | 3 | 0 | 3.41 | 113.7 / 137.2 | 0, 124.4 | 382.7 | 16.4 |
+
+clkhigh reads 0 errors with exactly two SAE pulses at every crossing. The smallest pattern split of the crossings, 102.0 mV at ff, 1.62 V, 125 C, stays above the project's 90 mV aim.
+
+## Accuracy of the pattern bench
+
+The pattern bench keeps ngspice's default charge tolerance and a 1 ns largest step, so its split carries an error of its own (design notes). `make agreement` runs the same deck with a 1e-15 C charge tolerance (bench pattern_fine) at tt and at fs, the corner with the smallest split of the five, and `python3 -m rqmeasure.pattern compare` sets it read by read beside the CI run of the same commit (102 reads, differences of the CI run against the finer run):
+
+| corner | code | smallest split, CI / fine (mV) | access, CI / fine (ns) | split difference, lowest / median / highest (mV) | SAE time difference, lowest / median / highest (ps) | runs |
 |---|---|---|---|---|---|---|
-| ss 1.62 V 125 C | 3 | 0 | 3.93 | 91.4 | 113.4 | CI run 1855f91, row split_low_slow_hot |
-| ff 1.62 V 125 C | 3 | 0 | 2.73 | 95.5 | 110.4 | an earlier run on the present timer and codes, with the 250 ps largest step; its folder was not kept |
-| fs 1.62 V -40 C | 3 | 0 | 3.15 | 124.5 | 141.5 | build/crossings_new/fs_1.62_-40 |
-| sf 1.62 V 125 C | 2 | 0 | 3.27 | 97.1 | 108.9 | build/crossings_new/sf_1.62_125 |
+| tt 1.8 V 27 C | 3 | 131.8 / 129.3 (+2.5) | 2.66 / 2.57 | -7.4 / +1.7 / +8.6 | +46 / +99 / +114 | CI run, build/agreement |
+| fs 1.62 V 125 C | 4 | 112.8 / 113.6 (-0.8) | 3.52 / 3.40 | -9.7 / -1.8 / +4.3 | +79 / +133 / +195 | CI run, build/agreement_fs |
 
-Every crossing keeps zero errors and a split above 90 mV. The block benches of `make crossings` (cellrun, timerrun, readpath, clkhigh and the subblock bench at each crossing) were not run again on this timer; signoff/pending lists them as crossings. The pattern bench's split carries up to about 10 mV of error from its time step (design notes), which is why the project aims at 90 mV and not at the 80 mV limit.
+The CI run fires SAE 46 to 195 ps later than the finer run, so its access figures are pessimistic by about 0.1 ns. Its smallest split lies within 2.5 mV of the finer run's at both corners, but a single read's split can be up to 9.7 mV off either way, more than the 5 mV that signoff/pending holds as split_agreement. The same comparison at ss, 1.62 V, 125 C, where the run's smallest split lies (row split_low_slow_hot, 102.6 mV), was started after the CI run and had not finished when these figures were written.
 
 ## Mismatch
 
@@ -174,33 +187,31 @@ Every crossing keeps zero errors and a split above 90 mV. The block benches of `
 
 | corner | cell current, mean / sigma (uA) | WL to SAE, mean / sigma (ps) | split, mean / sigma (mV) | smallest sampled split (mV) | errors | offset, mean / sigma (mV) |
 |---|---|---|---|---|---|---|
-| tt | 40.6 / 0.97 | 716.1 / 15.5 | 128.1 / 3.7 | 118.0 | 0 | 1.8 / 6.76 |
-| ss | 33.5 / 0.75 | 1048 / 32.7 | 147.9 / 6.2 | 136.6 | 0 | 1.9 / 6.61 |
-| ff | 42.7 / 1.25 | 581.6 / 11.1 | 114.1 / 3.0 | 108.7 | 0 | 1.4 / 6.89 |
-| sf | 70.3 / 1.25 | 504.1 / 8.0 | 139.3 / 3.8 | 131.2 | 0 | 1.8 / 6.81 |
-| fs | 21.3 / 0.45 | 972.1 / 20.5 | 97.9 / 2.6 | 93.6 | 0 | 1.6 / 6.56 |
+| tt | 39.9 / 0.87 | 783.1 / 11.2 | 144.0 / 2.2 | 140.0 | 0 | -1.0 / 6.67 |
+| ss | 33.3 / 0.54 | 1127.0 / 22.9 | 163.0 / 4.1 | 156.4 | 0 | -0.7 / 6.33 |
+| ff | 43.4 / 0.92 | 674.4 / 10.8 | 138.7 / 2.3 | 133.8 | 0 | -1.3 / 6.78 |
+| sf | 71.1 / 1.43 | 589.6 / 15.5 | 173.1 / 6.1 | 162.5 | 0 | -1.1 / 6.53 |
+| fs | 21.0 / 0.48 | 1228.0 / 16.4 | 132.1 / 2.2 | 128.2 | 0 | -0.9 / 6.61 |
 
-The split is the smaller of the eight bits of a read. The smallest sampled split is at least 90 mV at every corner (93.6 mV at fs). The offset's mean plus and minus three sigma lies within -19.3 and 22.3 mV at every corner. cellrun gives the cell current alone (tt 40.2 / 0.51 uA, fs 21.6 / 0.30 uA) and the replica trip (tt 79.1 / 0.33 ps). Each run is a transistor simulation with the extracted sub-block and the periphery's schematic.
+The split is the smaller of the eight bits of a read. The smallest sampled split is at least 90 mV at every corner (128.2 mV at fs). The offset's mean plus and minus three sigma lies within -21.6 and 19.1 mV at every corner. cellrun gives the cell current alone (tt 40.2 / 0.51 uA, fs 21.6 / 0.30 uA) and the replica trip (tt 79.1 / 0.33 ps). Each run is a transistor simulation with the extracted sub-block and the periphery's schematic. The CI run of this commit's design took the model's sigmas from the table of the timer before it, which its model_split row does not use.
 
 ## Read model
 
 model/ is a Python model of the read (model/split.py). The selected cell discharges its side of the sense line with its read current from the time the wordline turns it on until SAE, so the split is I_cell t_dev / C_sense. The development time t_dev runs from the point where the cell current reaches half its value to SAE, at the applied code, less the lag of the shared sense line behind the local bitline through the read mux. A bit is read wrong when its split falls short of the sense amplifier's offset. Split and offset are taken as normal: the split's sigma comes from the cell-current sigma and the wordline-to-SAE sigma, and the offset sigma from the offset bench, each over 30 fixed-seed mismatch samples at the corner in make mismatch (doc/mismatch.csv). The sweeps run the offset deck under the same 30 seeds at each of their points. A read fails when any of its 8 bits does, the macro when any of its 256 cells does.
 
-The model bench (`python3 -m model.bench`, bench model) takes the model's inputs at each corner from block runs with ideal control edges (benches/model_blocks.spice: one extracted sub-block with real wordline drivers, timer and sense amplifier), and compares the model's split with the smallest of 16 bits of a short transistor read of one sub-block through the real registers, clock generator, block select and precharge (benches/model_read.spice, two reads at the production code). A fault in the control path therefore moves the transistors and leaves the model where it was. Figures of the CI run (1855f91, extracted sub-block, production codes):
+The model bench (`python3 -m model.bench`, bench model) takes the model's inputs at each corner from block runs with ideal control edges (benches/model_blocks.spice: one extracted sub-block with real wordline drivers, timer and sense amplifier), and compares the model's split with the smallest of 16 bits of a short transistor read of one sub-block through the real registers, clock generator, block select and precharge (benches/model_read.spice, two reads at the production code). A fault in the control path therefore moves the transistors and leaves the model where it was. Figures of the CI run (4145f82, extracted sub-block, production codes):
 
-| corner | I_cell (uA) | C_sense (fF) | replica trip (ps) | WL to SAE (ps) | t_dev (ps) | block runs' split (mV) | model split (mV) | transistor split (mV) | error |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 37.6 | 157.1 | 155.4 | 737.0 | 532.9 | 135.0 | 127.4 | 130.6 | 2.40 % |
-| ss | 31.7 | 159.3 | 216.3 | 1081.2 | 827.4 | 166.6 | 164.8 | 151.9 | 8.50 % |
-| ff | 41.8 | 157.7 | 129.1 | 580.1 | 382.1 | 116.8 | 101.2 | 116.6 | 13.16 % |
-| sf | 63.8 | 158.3 | 105.7 | 509.6 | 310.3 | 143.6 | 125.1 | 145.3 | 13.90 % |
-| fs | 21.0 | 156.7 | 217.3 | 979.5 | 723.0 | 98.9 | 97.0 | 99.1 | 2.16 % |
+| corner | code | I_cell (uA) | C_sense (fF) | replica trip (ps) | WL to SAE (ps) | t_dev (ps) | block runs' split (mV) | model split (mV) | transistor split (mV) | error |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 38.2 | 157.1 | 166.5 | 804.6 | 599.0 | 153.1 | 145.8 | 146.2 | 0.28 % |
+| ss | 3 | 31.8 | 159.3 | 227.6 | 1149.0 | 895.5 | 179.5 | 179.0 | 165.8 | 7.93 % |
+| ff | 3 | 42.2 | 157.7 | 142.7 | 665.7 | 467.5 | 139.6 | 125.0 | 139.9 | 10.63 % |
+| sf | 3 | 65.0 | 159.2 | 113.4 | 612.0 | 398.5 | 180.7 | 162.8 | 180.4 | 9.75 % |
+| fs | 4 | 21.0 | 156.7 | 235.7 | 1211.4 | 965.0 | 130.1 | 129.6 | 132.8 | 2.41 % |
 
-The model's worst error, 13.9 % at sf, 1.98 V, -40 C, is within the specification's 15 % but close to it. At ff and sf the block runs with ideal edges agree with the transistor read within 1.2 %, so the error there is the equation's: the present timer leaves only 310 to 380 ps of development at the fast corners, and the 99 to 107 ps of sense-line lag that the model takes off it is then a large part of it, while the sense line does develop during part of that lag. At ss the control path's shorter wordline-to-SAE time gives most of the 8.5 %. The planted fault (tests/faults/precharge_late.patch: the block select's precharge-release drivers at minimum width with a 1 um channel, so the precharge overlaps the wordline) leaves the model's inputs where they were and drops the transistor read far below it, so model_split fails.
+The model's worst error, 10.63 % at ff, 1.98 V, 125 C, is within the specification's 15 %. At ff and sf the block runs with ideal edges agree with the transistor read within 0.3 %, so the error there is the equation's: the model takes the sense line's lag behind the bitline off the development time, while the sense line does develop during part of that lag, and with 400 to 470 ps of development the lag is a large part of it. At ss the control path's shorter wordline-to-SAE time gives most of the 7.9 %. The planted fault (tests/faults/precharge_late.patch: the block select's precharge-release drivers at minimum width with a 1 um channel, so the precharge overlaps the wordline) leaves the model's inputs where they were and drops the transistor read far below it, so model_split fails.
 
-The sweeps and their figures below are from the timer before this one (codes 1) and were not made again on the present timer and codes; signoff/pending lists them as model_sweeps. `make sweeps` runs the block runs and the offset deck at codes 0 and 7 over 1.62, 1.8 and 1.98 V and -40, 27 and 125 C at every process (build/sweeps, 45 points) and writes the model's failure probability against code, supply and temperature into doc/model_sweeps.csv and doc/model_failure.png. These figures come from the model, not from transistor runs of each point.
-
-At the production code 1 the smallest model split over the whole range is 105.0 mV (fs, 1.62 V, 125 C) and the largest failure probability of a macro read, any of its 256 cells, is 10^-47.7 (ss, 1.62 V, 125 C, where the wordline-to-SAE sigma is largest); at code 0 it would be 10^-39.0 there. The split's spread from mismatch (1.6 to 4.6 mV) and the offset sigma (5.2 to 5.7 mV) are small against a split of 100 mV or more, so the probability lies far out in a normal tail that no sampled run reaches; what it shows is that the split, not mismatch, limits the read. On the present timer and codes the model bench gives, at the five corners only, a largest failure probability of a macro read of 10^-33.2 (ff) with the sigmas of make mismatch (CI run of 1855f91).
+The sweeps and the failure-probability figure below are from an earlier timer (codes 1) and were not made again on the present timer and codes; signoff/pending lists them as model_sweeps. `make sweeps` runs the block runs and the offset deck at codes 0 and 7 over 1.62, 1.8 and 1.98 V and -40, 27 and 125 C at every process (build/sweeps, 45 points) and writes the model's failure probability against code, supply and temperature into doc/model_sweeps.csv and doc/model_failure.png. These figures come from the model, not from transistor runs of each point. On the present timer and codes the model bench gives, at the five corners only, a largest failure probability of a macro read of 10^-47.7 (ff) with the sigmas of the make mismatch table of the timer before (CI run of 4145f82), and 10^-54.2 at ff with the table of this timer (build/model_check, model bench at ff, same split error).
 
 ![failure probability](doc/model_failure.png)
 
@@ -234,7 +245,7 @@ The flow's step that redefines the clock after global routing drops the clock's 
 
 ## Power
 
-The power bench (50 MHz, alternating write and read, every bit changing) reads @@POWER@@ uW at tt with the extracted sub-block (results table). `make powerblocks` repeats it with each block class on its own supply (build/powerblocks/blocks, extracted sub-block, production code 3), against the architecture's per-block budget:
+The power bench (50 MHz, alternating write and read, every bit changing) reads 198.9 uW at tt with the extracted sub-block (results table). `make powerblocks` repeats it with each block class on its own supply (build/powerblocks/blocks, extracted sub-block, production code 3), against the architecture's per-block budget:
 
 | block | current (uA) | budget (uA) |
 |---|---|---|
@@ -292,27 +303,27 @@ The 64 data cells fill 73 % of the sub-block. The long access (0.42/1.3) and pul
 
 Each macro bench holds one macro in one ngspice run of about 2.6 GB, and a slice bench (one sub-block with the whole periphery) about 1.5 GB. The gate cells hold fixed sizes, because ngspice keeps all 37 model bins of a kit device whose width is a parameter: with parametrised gates a macro run spent 59 to 66 s expanding its netlist and 30 s parsing it, now 13 and 3 s (design notes). Every run sets ngspice's device bypass, which skips a device whose terminals have not moved, and cut the device evaluation of a pattern run by 29 % with the same time points. `make test` runs `signoff run` on the macro's configuration with SIGNOFF_JOBS runs at once, one a core and as many as fit in the free memory at 2.8 GB a run with 1.5 GB kept for the drawn sub-block's configuration, which runs beside it with one job; on a two-core machine with 24 GB that is two, on this eight-core machine seven.
 
-`.ci/run` on a clean clone of 1855f91 took 208.4 CPU minutes (206.0 user and 2.4 system, the shell's `times` over every process it started) and 38.7 minutes on this machine (eight cores, 23.5 GB, seven macro runs at once), against the project's budget of 200 CPU minutes. The same benches on a clean clone of ed921d5, which changed only the Makefile's pattern target and the documents, took 183.8 CPU minutes (181.6 user and 2.2 system) in 41.5 minutes, with six macro runs at once because `make pattern` on a fresh clone shared the machine, and gave the same figures. The machine's speed moves the total by about 12 %, so the budget is met on the last run but not with a margin that covers that spread; signoff/pending lists it as ci_time. The run before it, on 00a38d1, took 238.7 CPU minutes in 54 minutes, with the untrimmed pattern runs sharing the machine at low priority. The minutes of each bench below are the times from each run's start to its last output in the run folders of the 1855f91 run, one thread a run, so they include a little waiting. Every bench of that run took 10 to 20 % longer than the same bench in the run before it, the pattern bench too, although its new settings took 13 % less CPU on a 415 ns cut of its deck; the machine's speed moves the total by as much as that change saved.
+`.ci/run` on a clean clone of 4145f82 with an empty HOME ended with exit 0 and SIGNOFF PASS on both configurations in 164.4 CPU minutes (162.8 user and 1.6 system, the shell's `times` over every process it started) and 58.8 minutes on this machine (eight cores, 23.5 GB), within the project's budget of 200 CPU minutes but not its 150 aim. Other runs of the project shared the machine at a lower priority, so the Makefile found memory for three macro runs at once, and the wall time is longer than the machine alone would give; the CPU minutes are the run's own. The earlier records of the same kind are 182.7 (9bb02d8, the design review's run), 183.8 (ed921d5) and 208.4 CPU minutes (1855f91), with the machine's speed moving the same benches by about 12 %. The minutes of each bench below are the times from each run's start to its last output in the run folders of the 4145f82 run, one thread a run, so they include a little waiting.
 
-On a machine with two cores and 24 GB the Makefile starts two macro runs at once beside the sub-block's configuration, so the same run would take about 95 to 110 minutes there: half the CPU minutes of the two runs, and the faults' short runs at the end. That is an estimate from these runs, not a run on two cores, and it leaves little of the 120 minutes.
+On a machine with two cores and 24 GB the Makefile starts two macro runs at once beside the sub-block's configuration, so the same run would take about 85 to 95 minutes there: half the CPU minutes of the two runs, and the faults' short runs at the end. That is an estimate from these runs, not a run on two cores.
 
 | bench | runs | minutes |
 |---|---|---|
-| pattern: five corners and ss, 1.62 V, 125 C | 6 | 139.5 |
-| subblock, in the drawn sub-block's configuration | 5 | 18.3 |
-| retention | 5 | 8.8 |
-| holdwake | 1 | 7.9 |
-| race | 6 | 6.7 |
-| model | 5 | 6.0 |
-| clkhigh | 5 | 5.0 |
-| model again, under the late-precharge fault | 5 | 4.9 |
-| offset (sa_offset) | 30 | 4.0 |
-| energy | 1 | 3.9 |
-| power | 1 | 3.3 |
-| leakage | 1 | 1.7 |
-| flow (OpenROAD on rq_bist) | 1 | 1.5 |
-| snm, logic, reset, the two other faults, DRC, LVS and extraction | | under 1 |
-| all, from the shell's `times` | | 208.4 CPU minutes |
+| pattern: five corners and ss, 1.62 V, 125 C | 6 | 114.2 |
+| subblock, in the drawn sub-block's configuration | 5 | 17.6 |
+| retention | 5 | 7.4 |
+| holdwake | 1 | 5.3 |
+| race | 6 | 4.8 |
+| model | 5 | 3.8 |
+| clkhigh | 5 | 3.3 |
+| energy | 1 | 2.9 |
+| offset (sa_offset) | 30 | 2.8 |
+| power | 1 | 2.7 |
+| overlap (precharge_after_wordline, write_mux_after_wordline) | 5 | 1.6 |
+| flow (OpenROAD on rq_bist) | 1 | 1.3 |
+| leakage | 1 | 0.7 |
+| snm, logic, reset, the three faults, DRC, LVS and extraction | | about 4 |
+| all, from the shell's `times` | | 164.4 CPU minutes |
 
 The pattern bench is two thirds of the run. Its cost is set by the accuracy that its split needs: every setting of ngspice's error control that thins its points moves the sense-enable edge by 100 to 300 ps (design notes), so the pattern runs keep the default error control and only the largest step and the Newton tolerances were eased.
 
