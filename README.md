@@ -179,7 +179,7 @@ The pattern bench keeps ngspice's default charge tolerance and a 1 ns largest st
 | tt 1.8 V 27 C | 3 | 131.8 / 129.3 (+2.5) | 2.66 / 2.57 | -7.4 / +1.7 / +8.6 | +46 / +99 / +114 | CI run, build/agreement |
 | fs 1.62 V 125 C | 4 | 112.8 / 113.6 (-0.8) | 3.52 / 3.40 | -9.7 / -1.8 / +4.3 | +79 / +133 / +195 | CI run, build/agreement_fs |
 
-The CI run fires SAE 46 to 195 ps later than the finer run, so its access figures are pessimistic by about 0.1 ns. Its smallest split lies within 2.5 mV of the finer run's at both corners, but a single read's split can be up to 9.7 mV off either way, more than the 5 mV that signoff/pending holds as split_agreement. The same comparison at ss, 1.62 V, 125 C, where the run's smallest split lies (row split_low_slow_hot, 102.6 mV), was started after the CI run and had not finished when these figures were written.
+The CI run fires SAE 46 to 195 ps later than the finer run, so its access figures are pessimistic by about 0.1 ns. Its smallest split lies within 2.5 mV of the finer run's at both corners, but a single read's split can be up to 9.7 mV off either way, more than the 5 mV that signoff/pending holds as split_agreement. The same comparison at ss, 1.62 V, 125 C, where the run's smallest split lies (row split_low_slow_hot, 102.6 mV), was started after the CI run and stopped before it finished, to leave the machine to a second clean-clone run.
 
 ## Mismatch
 
