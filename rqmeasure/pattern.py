@@ -9,6 +9,7 @@ import csv
 import dataclasses
 import os
 import pathlib
+import statistics
 import sys
 
 from .waveform import MeasurementError, crossing, read_wrdata, sample
@@ -202,35 +203,35 @@ def read_points(columns, edges, vdd):
     return points
 
 
-def compare(reference, run):
-    """Reads held by both, and the largest differences of run against
-    reference in sense-enable time (ps) and smallest split (mV), each signed."""
+def signed_differences(reference, run):
+    """Reads held by both records, and the signed differences of run against
+    reference in sense-enable time (ps) and smallest split (mV), read by read."""
     common = sorted(set(reference) & set(run))
     if not common:
         raise MeasurementError("the two records share no read")
     sae = [(run[k][0] - reference[k][0]) * 1e12 for k in common]
     split = [run[k][1] - reference[k][1] for k in common]
+    return common, sae, split
+
+
+def compare(reference, run):
+    """Reads held by both, and the largest differences of run against
+    reference in sense-enable time (ps) and smallest split (mV), each signed."""
+    common, sae, split = signed_differences(reference, run)
     return len(common), max(sae, key=abs), max(split, key=abs)
 
 
 def differences(reference, run):
-    """Signed differences of run against reference over the reads held by both:
-    (lowest, median, highest) of the sense-enable time (ps) and of the smallest
-    split (mV), and the smallest split of each record (mV)."""
-    common = sorted(set(reference) & set(run))
-    if not common:
-        raise MeasurementError("the two records share no read")
+    """(lowest, median, highest) of the signed sense-enable (ps) and split (mV)
+    differences of run against reference, and the smallest split of each record
+    over the reads held by both (mV)."""
+    common, sae, split = signed_differences(reference, run)
 
     def spread(values):
-        ordered = sorted(values)
-        middle = len(ordered) // 2
-        median = ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
-        return ordered[0], median, ordered[-1]
+        return min(values), statistics.median(values), max(values)
 
-    sae = spread([(run[k][0] - reference[k][0]) * 1e12 for k in common])
-    split = spread([run[k][1] - reference[k][1] for k in common])
     smallest = (min(reference[k][1] for k in common), min(run[k][1] for k in common))
-    return sae, split, smallest
+    return spread(sae), spread(split), smallest
 
 
 def compare_main(argv):
