@@ -439,7 +439,7 @@ The ramp, three cell copies behind short switches, rose only 21 % while the cell
 
 The ramp and its start now rise 51 % from -40 to 125 C, and the split moves by +15 and -16 % in place of +19 and -26 %. The replica line, the detector and the voltages at which the detector and the threshold stage are seen to switch did not change in kind: the replica line still falls with the dummy wordline, and both voltages are taken when the stage's output crosses half supply, so they include the stage's own delay, which the slower line hot makes smaller. The replica column is part of the drawn sub-block and was left as drawn.
 
-The attempts, each on the stage bench at 1.8 V, 27 C with the trim pins stepped (build/dev/exp in a working copy of 9bb02d8):
+The attempts, each on the stage bench (extracted sub-block, timer schematic) at 1.8 V, 27 C with the trim pins stepped (build/dev/exp in a working copy of 9bb02d8):
 
 .. list-table::
    :header-rows: 1
@@ -484,7 +484,7 @@ The precharge now turns on 319.9 (tt), 544.2 (ss), 211.9 (ff), 247.4 (sf) and 46
 Power above the 180 uW target after the timer and precharge changes
 -------------------------------------------------------------------
 
-The design target of 180 uW at tt with the extracted sub-block was missed by 16 uW before this change (195.97 uW, make powerblocks, build/runs/pb7), with the clock generator, the block select, the timer and the array above their budgets. The attempts, each make powerblocks at tt unless it says otherwise:
+The design target of 180 uW at tt with the extracted sub-block was missed by 16 uW before this change (195.97 uW, make powerblocks, build/runs/pb7), with the clock generator, the block select, the timer and the array above their budgets. The attempts, each make powerblocks at tt with the extracted sub-block and the periphery's schematic unless it says otherwise:
 
 .. list-table::
    :header-rows: 1

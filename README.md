@@ -172,7 +172,7 @@ clkhigh reads 0 errors with exactly two SAE pulses at every crossing. The smalle
 
 ## Accuracy of the pattern bench
 
-The pattern bench keeps ngspice's default charge tolerance and a 1 ns largest step, so its split carries an error of its own (design notes). `make agreement` runs the same deck with a 1e-15 C charge tolerance (bench pattern_fine) at tt and at fs, the corner with the smallest split of the five, and `python3 -m rqmeasure.pattern compare` sets it read by read beside the CI run of the same commit (102 reads, differences of the CI run against the finer run):
+The pattern bench keeps ngspice's default charge tolerance and a 1 ns largest step, so its split carries an error of its own (design notes). `make agreement` runs the same deck with a 1e-15 C charge tolerance (bench pattern_fine) at tt and at fs, the corner with the smallest split of the five, and `python3 -m rqmeasure.pattern compare` sets it read by read beside the CI run of the same commit (102 reads, differences of the CI run against the finer run; both whole-macro transistor runs with the extracted sub-block and the periphery's schematic):
 
 | corner | code | smallest split, CI / fine (mV) | access, CI / fine (ns) | split difference, lowest / median / highest (mV) | SAE time difference, lowest / median / highest (ps) | runs |
 |---|---|---|---|---|---|---|
