@@ -9,121 +9,24 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "cells"))
+sys.path.insert(0, str(ROOT / "layout"))
 import gen_subblock as sizes  # noqa: E402
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via": (68, 44), "met2": (69, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20),
-    "li_label": (67, 5), "met1_label": (68, 5), "met2_label": (69, 5),
-    "li_pin": (67, 16), "met1_pin": (68, 16), "met2_pin": (69, 16),
-}
+from rules import (  # noqa: E402
+    DIFF_ENCLOSURE, DIFF_OVERHANG, GATE_GAP, GRID, HALF, IMPLANT_ENCLOSURE, LI_ENCLOSURE, LI_PAD,
+    MET1_PAD, MET2_LINE, MIN_LENGTH, MIN_WIDTH, NWELL_ENCLOSURE, NWELL_TO_NDIFF, POLY_OVERHANG,
+    POLY_SPACE, TAP_HALF, Drawing, LayoutError, require, snap,
+)
 
 # drawn bitcell, checked against cells/rq_bitcell.spice by lvs
 PULL_DOWN = (0.84, 0.15)
 ACCESS = (0.42, 1.3)
 PULL_UP = (0.42, 1.0)
 
-# logic rules with a little margin, in um
-GRID = 0.005
-CONTACT = 0.17
-HALF = CONTACT / 2
-GATE_GAP = 0.065
-DIFF_ENCLOSURE = 0.06
-DIFF_OVERHANG = 0.25
-POLY_OVERHANG = 0.14
-POLY_SPACE = 0.21
-LI_ENCLOSURE = 0.08
-LI_PAD = 0.12
-MET1_PAD = 0.16
-MET2_LINE = 0.16
-NWELL_ENCLOSURE = 0.18
-NWELL_TO_NDIFF = 0.38
-IMPLANT_ENCLOSURE = 0.125
-TAP_HALF = 0.205
-MIN_WIDTH = 0.42
-MIN_LENGTH = 0.15
-
 # column plan
 EDGE = 0.35
 GAP_TO_REPLICA = 0.8
 MARGIN = 2.7
 BOTTOM_PORT = 0.4
-
-
-class LayoutError(Exception):
-    pass
-
-
-def require(condition, message):
-    if not condition:
-        raise LayoutError(message)
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-class Drawing:
-    """A cell and the layer indices of its layout, with helpers in um."""
-
-    def __init__(self, layout, name):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
-
-    def layer(self, name):
-        number, datatype = LAYERS[name]
-        return self.layout.layer(number, datatype)
-
-    def box(self, layer, x1, y1, x2, y2):
-        require(x2 > x1 and y2 > y1, f"{self.cell.name}: empty {layer} box")
-        self.cell.shapes(self.layer(layer)).insert(
-            db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
-
-    def square(self, layer, x, y, half):
-        self.box(layer, x - half, y - half, x + half, y + half)
-
-    def diff_contact(self, x, y):
-        self.square("licon", x, y, HALF)
-
-    def poly_contact(self, x, y):
-        self.square("licon", x, y, HALF)
-        self.box("poly", x - HALF - LI_ENCLOSURE, y - HALF - 0.05, x + HALF + LI_ENCLOSURE, y + HALF + 0.05)
-        self.square("npc", x, y, HALF + 0.1)
-
-    def li_pad(self, x, y):
-        self.box("li", x - HALF - LI_ENCLOSURE, y - LI_PAD, x + HALF + LI_ENCLOSURE, y + LI_PAD)
-
-    def mcon(self, x, y, pad=True):
-        self.square("mcon", x, y, HALF)
-        if pad:
-            self.square("met1", x, y, MET1_PAD)
-
-    def via(self, x, y, pads=True):
-        self.square("via", x, y, 0.075)
-        if pads:
-            self.square("met1", x, y, MET1_PAD)
-            self.square("met2", x, y, MET2_LINE)
-
-    def stack(self, x, y):
-        """li pad to met2 at one point."""
-        self.li_pad(x, y)
-        self.mcon(x, y)
-        self.via(x, y)
-
-    def place(self, child, x, y, mirror=False):
-        trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, nm(x), nm(y))
-        self.cell.insert(db.CellInstArray(child.cell.cell_index(), trans))
-
-    def label(self, metal, text, x1, y1, x2, y2):
-        self.box(f"{metal}_pin", x1, y1, x2, y2)
-        where = db.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2))
-        self.cell.shapes(self.layer(f"{metal}_label")).insert(db.Text(text, where))
 
 
 def check_sizes():
