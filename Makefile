@@ -171,5 +171,11 @@ build/crossings/%.txt: netlists layout
 	  --out build/crossings/subblock_$* >> $@.part
 	mv $@.part $@
 
+# the same pins and cycle as a synthesised array of flip-flops through the stock flow on sky130hd,
+# for the area comparison; writes doc/ff_array.csv
+.PHONY: ffarray
+ffarray: $(PYTHON)
+	bash flow/ff_array.sh
+
 clean:
 	rm -rf build
