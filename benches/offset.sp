@@ -1,4 +1,6 @@
 sense amplifier input offset, on discharging lines with the real sense enable and read mux
+* the blocks around the amplifier, for its own configuration where the amplifier alone is a signoff cell
+.include periphery.spice
 
 vdd vdd 0 {vdd}
 
