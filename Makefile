@@ -78,14 +78,20 @@ signoff: netlists layout
 
 test: unit check-generated signoff
 
-# drawn sub-block; the picture in doc/ is redrawn only when its sources change
-.PHONY: layout
-layout: $(PYTHON) doc/rq_subblock_layout.png
-	$(PYTHON) layout/rq_subblock.py build/gds/rq_subblock.gds
+# drawn blocks; the pictures in doc/ are redrawn only when their sources change
+DRAWN := rq_subblock rq_sense_amp rq_sae_timer
+.PHONY: layout area
+layout: $(PYTHON) $(DRAWN:%=doc/%_layout.png)
+	for cell in $(DRAWN); do $(PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; done
 
-doc/rq_subblock_layout.png: layout/rq_subblock.py layout/plot.py cells/gen_subblock.py
-	$(PYTHON) layout/rq_subblock.py build/gds/rq_subblock.gds
-	$(PYTHON) layout/plot.py build/gds/rq_subblock.gds $@
+doc/rq_subblock_layout.png: cells/gen_subblock.py
+doc/%_layout.png: layout/%.py layout/rules.py layout/plot.py
+	$(PYTHON) layout/$*.py build/gds/$*.gds
+	$(PYTHON) layout/plot.py build/gds/$*.gds $@
+
+# the macro's area from the drawn blocks, with the periphery not drawn estimated
+area: layout
+	$(PYTHON) -m rqmeasure.area raven_quad build/gds cells/*.spice
 
 # class totals, then the clock generator and the block select by node, and the two runs' totals side by side
 powerblocks: netlists layout

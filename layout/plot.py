@@ -14,7 +14,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--size", type=int, default=900, help="pixels along the longer side")
     args = parser.parse_args()
 
     view = lay.LayoutView()
@@ -33,11 +33,12 @@ def main():
 
     view.max_hier()
     box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
-    height = max(1, round(args.width * box.height() / box.width()))
-    view.resize(args.width, height)
+    scale = args.size / max(box.width(), box.height())
+    width, height = max(1, round(scale * box.width())), max(1, round(scale * box.height()))
+    view.resize(width, height)
     view.zoom_box(box)
     Path(args.png).parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(args.png, args.width, height)
+    view.save_image(args.png, width, height)
 
 
 if __name__ == "__main__":
