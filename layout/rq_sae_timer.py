@@ -51,6 +51,7 @@ NWELL_SPACE = 1.27
 VIA2 = 0.2
 MET3_HALF = 0.165
 NPC_SPACE = 0.27
+RAMP_HALF = 0.07
 
 # plan
 UNIT = 1.1
@@ -108,10 +109,12 @@ class Fingers:
     items: "c" for a contact column, ("c", gap) for one set further from its gates, a number for a gate of
     that length, "j" for a bare joint.
     With turned set, u is y and v is x, so the gates are horizontal.
+    rows maps a contact column to the indices of the contacts it keeps along v.
     """
 
-    def __init__(self, cell, u, v, width, items, turned=False, gap=GATE_GAP, joint=STACK_JOINT):
+    def __init__(self, cell, u, v, width, items, turned=False, gap=GATE_GAP, joint=STACK_JOINT, rows=None):
         self.cell, self.turned = cell, turned
+        rows = rows or {}
         self.v = (v, round(v + width, 3))
         self.contacts, self.gates = [], []
         at = u
@@ -138,11 +141,12 @@ class Fingers:
         self.u = (u, round(end, 3))
         self.box("diff", u, v, end, v + width)
         self.along = contacts_along(v, v + width)
-        for centre in self.contacts:
-            for along in self.along:
-                self.square("licon", centre, along, HALF)
-            self.box("li", centre - HALF, self.along[0] - HALF - LI_ENCLOSURE,
-                     centre + HALF, self.along[-1] + HALF + LI_ENCLOSURE)
+        for index, centre in enumerate(self.contacts):
+            along = [self.along[row] for row in rows.get(index, range(len(self.along)))]
+            for position in along:
+                self.square("licon", centre, position, HALF)
+            self.box("li", centre - HALF, along[0] - HALF - LI_ENCLOSURE,
+                     centre + HALF, along[-1] + HALF + LI_ENCLOSURE)
         for low, high in self.gates:
             self.box("poly", low, v - POLY_OVERHANG, high, v + width + POLY_OVERHANG)
 
@@ -275,8 +279,9 @@ def draw_unit(cell, plan, x, bit):
     cell.square("licon", middle, plan.cap_contact, HALF)
 
     # switch pair
-    n_switch = Fingers(cell, island, plan.n_switch[0], SWITCH_N[0], ["c", SWITCH_N[1], "c"])
-    p_switch = Fingers(cell, island, plan.p_switch[0], SWITCH_P[0], ["c", SWITCH_P[1], "c"])
+    # the ramp side is contacted only next to the ramp line, to keep its li short
+    n_switch = Fingers(cell, island, plan.n_switch[0], SWITCH_N[0], ["c", SWITCH_N[1], "c"], rows={0: [-1]})
+    p_switch = Fingers(cell, island, plan.p_switch[0], SWITCH_P[0], ["c", SWITCH_P[1], "c"], rows={0: [0]})
     gate = n_switch.gates[0]
     gate_x = n_switch.centre(0)
 
@@ -297,7 +302,8 @@ def draw_unit(cell, plan, x, bit):
     # unit node and ramp side
     low = plan.cap_contact - HALF - LI_ENCLOSURE
     cell.box("li", middle - HALF, low, middle + HALF, p_switch.li_ends[1])
-    cell.box("li", ramp_x - HALF, n_switch.li_ends[0], ramp_x + HALF, p_switch.li_ends[1])
+    cell.box("li", ramp_x - HALF, n_switch.along[-1] - HALF - LI_ENCLOSURE,
+             ramp_x + HALF, p_switch.along[0] + HALF + LI_ENCLOSURE)
 
     if bit is None:
         # every terminal of a dummy goes to vss, so that lvs drops it
@@ -343,7 +349,9 @@ def draw_trim_array(cell, plan):
                                 nm(x1 + edge + IMPLANT_ENCLOSURE), nm(plan.cap[1] + IMPLANT_ENCLOSURE)))
 
     # ramp and trim lines
-    hline(cell, "met1", x0, x1, plan.ramp, 0.13)
+    last = max(slot for slot, bit in enumerate(TRIM_ORDER) if bit is not None)
+    ramp_end = round(x0 + last * UNIT + UNIT / 2 - 2 * HALF - 2 * GATE_GAP - SWITCH_N[1], 3)
+    hline(cell, "met1", x0, ramp_end, plan.ramp, RAMP_HALF)
     for y in plan.trim:
         cell.box("met2", x0, y - 0.13, plan.width, y + 0.13)
     for y in plan.trim_b:
@@ -523,7 +531,7 @@ def draw_threshold(cell, plan):
     gate_contact(cell, inner, y, along_x=False)
     cell.mcon(inner, y)
     vline(cell, "met1", inner, y, plan.ramp, MET1_PAD)
-    hline(cell, "met1", plan.ramp_left, plan.array, plan.ramp, 0.13)
+    hline(cell, "met1", plan.ramp_left, plan.array, plan.ramp, RAMP_HALF)
     plan.thr = (p_device.contacts[0], p_device.along[-1])
 
 
