@@ -118,6 +118,8 @@ def offset_sigma(folder, header, netlist):
     deck = (BENCHES / "offset.sp").read_text().splitlines()
     if deck[-1].strip().lower() == ".end":
         deck = deck[:-1]
+    # the netlist carries every block, so the deck's include of the blocks around the amplifier goes
+    deck = [line for line in deck if not line.strip().lower().startswith(".include")]
     offsets = []
     for seed in range(1, OFFSET_SAMPLES + 1):
         seeded = folder / f"header_seed{seed}.spice"
