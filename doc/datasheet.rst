@@ -341,13 +341,17 @@ Its bench (Icarus, against a behavioural macro) passes a good macro and reports 
 Area and layout
 ---------------
 
-The sub-block is drawn under the kit's logic rules (layout/rq_subblock.py) and is clean in the kit's KLayout DRC deck and Magic's full rules, with an LVS match of 489 devices (``signoff run signoff/rq_subblock.toml``). It measures 52.61 x 23.26 um (1223.7 um2), of which the 64 data cells fill 73 %. The bitcell measures 5.42 x 2.58 um. The periphery is not drawn, so the macro's area is not given.
+Three blocks are drawn under the kit's logic rules (layout/) and are clean in the kit's KLayout DRC deck and Magic's full rules, with an LVS match, each in its own configuration: the sub-block (489 devices, 52.61 x 23.26 um, 1223.7 um2, of which the 64 data cells fill 73 %; the bitcell measures 5.42 x 2.58 um), the sense amplifier on the 5.42 um column pitch (16 devices, 5.42 x 22.24 um, 120.5 um2) and the sense-enable timer (70 devices, 21.925 x 14.825 um, 325.0 um2). The rest of the periphery is not drawn. From the drawn blocks and the periphery's transistor count at the drawn amplifier's and timer's area per transistor, the macro's blocks come to about 11700 um2, an estimate with nothing for the wiring between them (make area). A 32 x 8 flip-flop array with the same pins and cycle takes 12065 um2 of standard cells on a 30151 um2 die through the stock OpenROAD flow on sky130hd (make ffarray).
 
 .. image:: rq_subblock_layout.png
+
+.. image:: rq_sense_amp_layout.png
+
+.. image:: rq_sae_timer_layout.png
 
 Open items
 ----------
 
-These design aims of the project are not yet met, and signoff/pending lists them with their figures: power within the 180 uW design target (198.9 uW), the pattern bench's split within 5 mV of a run at a 1e-15 C charge tolerance read by read (up to 9.7 mV at fs), a lighter sense node, an access of at most 3.3 ns at the worst corner, the whole CI run within the 150 CPU-minute aim (164.4), and the drawn sense amplifier and timer. The model's sweeps were not made again on the present timer and codes; where their figures appear above they are marked as the earlier timer's.
+These design aims of the project are not yet met, and signoff/pending lists them with their figures: power within the 180 uW design target (198.9 uW), the pattern bench's split within 5 mV of a run at a 1e-15 C charge tolerance read by read (up to 9.7 mV at fs), a lighter sense node, an access of at most 3.3 ns at the worst corner, the whole CI run within the 150 CPU-minute aim (164.4), and the drawn sense amplifier and timer in the macro's benches, which with both extracted read 218.6 uW at tt against the 200 uW limit. Every figure above uses the schematic amplifier and timer. The model's sweeps were not made again on the present timer and codes; where their figures appear above they are marked as the earlier timer's.
 
 No row is out of reach.

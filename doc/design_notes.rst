@@ -506,3 +506,48 @@ The design target of 180 uW at tt with the extracted sub-block was missed by 16 
      - timer 35.8 to 13.27 uA, kept
 
 The best figure is 198.92 uW. The remaining excess lies in the blocks that the by-node table of the README lists: the sense-line precharge and the wordline enable in the clock generator, the four precharge, block and write-mux lines in the block select, and the timer's hold. These drivers were not resized in this change; signoff/pending lists the target as power_budget.
+
+Drawn sense amplifier: DRC, LVS and the latch crossing
+------------------------------------------------------
+
+The first DRC run of layout/rq_sense_amp.py failed on five counts. Magic keeps a poly contact 0.235 um from p diffusion (0.11 um from licon to psdm and the 0.125 um psdm enclosure), so every gate contact on the PMOS side was moved out to 0.32 um from the diffusion edge to its centre. The precharge row had been drawn as two half diffusions, which left a gap under the equaliser, broke difftap.3 and poly.4 and lost LVS one pfet; it is now one diffusion. The load's mcons sat at the 0.34 um licon pitch, 0.17 um apart against the 0.19 um rule, and now sit on every other column. The two sense-line stubs met at the centre of the precharge row with 0.13 um of met1 spacing and now end 0.06 um past their mcon. The NMOS shared gate column came within 0.2 um of the PMOS dummy (poly.2) and now stops at its contact.
+
+Clean in DRC and LVS, the cell then gave an extracted mean offset of +9 mV against -1 mV on the schematic (offset bench, 30 samples at tt). The latch is very sensitive to an imbalance of its two nodes: a capacitor added to la alone in the schematic moved the offset by -7.6 mV at 0.1 fF, -22.3 mV at 0.3 fF and -43.7 mV at 0.6 fF, and at 1 fF the search ran to its end (offset bench at tt without mismatch, build/runs/sa_la_cap, schematic amplifier with the capacitor added). The cause was the crossing of the latch, whose two met1 lines ended over the tail and vdd source columns, so la and lb coupled differently to them. Both lines now lie in the gap at the well boundary, each 1.265 um long with the same contacts and one via, and the inner latch tracks land on the shared gate contacts. What remains is about 2.2 mV at nominal, because lb's line runs on the PMOS side and la's on the NMOS side (lb 0.07 fF more to vdd, la 0.016 fF more to tail).
+
+Drawn timer: DRC and LVS
+------------------------
+
+Most failures of layout/rq_sae_timer.py came from pieces of one layer that came close without touching. In each trim unit the npc squares of the capacitor and switch gate contacts were 0.17 um apart diagonally, under npc.2's 0.27 um, so one npc strip now covers both contact rows, and close npc pieces are bridged only across the gap between them so that npc stays 0.09 um from the switch diffusion contacts (licon.4). The bottom substrate taps met the capacitors' p implant corner to corner and left nsdm and psdm slivers; the tap strip moved 0.45 um back from the vss well, and each implant is closed over any gap under its minimum width. Narrow met1 stubs between 0.32 um pads left notches under the 0.14 um spacing and were widened to the pad width. Where a 0.18 um PMOS gate continued onto a 0.15 um NMOS gate, the wider poly touched the n diffusion beside the gate (Magic poly.4), so the wide part now stops 0.13 um short of it. Magic asked for substrate taps in the lower half (LU.2), which the bottom tap strip gives. LVS first found r0 shorted to sae_b, because the cascodes' r0 strap started at the copies' left edge over the sae_b via pad; it now starts at the last copy. A dummy's switch gate contact lay outside the npc strip and was left open until the strip was extended.
+
+Power above the limit with the drawn amplifier and timer in the macro
+---------------------------------------------------------------------
+
+Alone, both drawn blocks meet their rows extracted. The amplifier's offset under 30 fixed-seed samples at tt is +1.4 mV mean and 7.43 mV sigma (-20.9 to +23.7 mV at three sigma, against -1.0 and 6.67 mV on the schematic, build/signoff/rq_sense_amp). The timer's steps stay even (trim_dnl 0.036 to 0.071 at the five corners, build/timer_drawn), but its wiring makes every code later: code 0 fires 436.6 ps after the replica edge at tt against 387.2 ps on the schematic, and the step is 77.8 against 76.7 ps (timerrun, build/timer_drawn and build/timer_schematic).
+
+With both blocks given their layout keys in a working copy of the macro's configuration, two rows that hold on the schematic blocks move:
+
+- Power. The power bench reads 218.6 uW at tt against the 200 uW limit (build/runs/drawn_power_both), and 202.7 uW with the timer alone extracted (build/runs/drawn_power_timer). make powerblocks (build/runs/drawn_pb_both) puts the rise in the amplifiers, 15.07 to 22.03 uA for the eight, in the timer, 13.27 to 16.21 uA, and 0.9 uA in the clock generator, whose sense-line precharge line now carries the amplifiers' drawn gates and wires.
+- Trim centring. readrun at tt gives 643.8 ps from the wordline to SAE at code 0 and a split of 113.3 mV, against 574.2 ps and 95.3 mV with the timer's schematic (build/runs/drawn_readrun_timer and drawn_readrun_base). The stage bench (build/runs/drawn_stages_ext) puts 20 ps of it in the detector, whose four hit lines run side by side down one met2 channel to the hold stack and the cascodes, 33 ps in the ramp, 5 ps in the ramp's start and 9 ps in the threshold stage and driver. Code 0 then reads near or above the 100 mV point of the trim rule, whose centring needs code 0 below it at every process.
+
+The amplifier's charge comes from its latch nodes and its tail. sarun (one amplifier and its output latch, four reads at tt) gives 95.3 fC a read extracted against 60.6 fC on the schematic, with SAE to Q at 779 against 571 ps and a sense node of 172.7 against 158.5 fF (build/runs/drawn_sarun_ext and drawn_sarun_sch). Deleting capacitors from the extracted netlist (build/runs/drawn_sarun_variants) gives 89.5 fC without the 2.5 fF between la and lb, whose met2 tracks run side by side over most of the cell's height, 78.5 fC without any wire on la and lb, 91.3 fC without the wire on sae and 92.7 fC without the wire on tail. The rest, about 18 fC, is in the devices as drawn: the tail diffusion is 3.9 um2 with 34 um of edge against 1.74 um2 and 13.7 um in the schematic, and the four latch dummies carry their gates on tail.
+
+The macro's configuration therefore still simulates the amplifier and the timer as schematics, and signoff/pending lists the drawn blocks in the macro as not built. The attempts so far:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - result
+   * - 1
+     - timer: each switch's ramp side contacted only next to the ramp line, and the ramp line narrowed and ended at the last unit
+     - ramp wiring 5.82 to 4.28 fF, code 0 446.3 to 436.6 ps (timerrun at tt), wordline to SAE 634.4 ps and 111.0 mV at code 0 (stages), 218.49 uW (build/runs/drawn_pb_timer2); kept
+   * - 2
+     - amplifier: the latch NMOS dummies drawn as poly on field tied to vss, the latch diffusion ending at the tail contact
+     - 83.7 fC a read, but an offset sigma of 8.6 mV (+33.0 mV at mean plus three sigma) and the outer active fingers at the diffusion ends; not kept. signoff's LVS drops a dummy only when its gate, source and drain share one net, so a dummy with its gate on vss on the tail diffusion would have to be in the schematic
+   * - 3
+     - the macro's estimated wire loads on sae and spre_b cut from 20 and 15 fF to 5 fF each, because the amplifier row's own rails now carry most of that wire
+     - 216.92 uW (build/runs/drawn_pb_wire5); not committed while the macro simulates the schematic amplifier
+   * - 4
+     - timer schematic: detector NMOS 0.42 in place of 0.84 um, to trip earlier
+     - 6.5 ps less from the wordline to SAE at code 0 (readrun, build/runs/drawn_detector_n042); not kept

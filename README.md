@@ -1,6 +1,6 @@
 # Raven-Quad
 
-Raven-Quad is a synchronous single-port SRAM hard macro of 32 words by 8 bits on SKY130, for handheld processor chips. It is built by array partitioning: the 256 cells form four 8x8 sub-blocks, each row one word and each sub-block with its own local bitlines, precharge and replica column. Two address bits select the sub-block and three its row, so an access moves one wordline of eight cells and the eight bitline pairs of one sub-block. Sense enable is self-timed: a replica column in each sub-block, whose eight replica cells sit on a dummy wordline loaded like a read wordline, trips a detector, and a delay stage whose ramp is discharged by copies of a read cell adds a 3-bit binary-weighted trim set on pins. The macro is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 under `$PDK_ROOT`; the sub-block is drawn (layout/) and simulated from its extracted netlist in every macro bench, and the periphery is simulated as its schematic. A production-trim target picks the trim code of each process, a Python model of the read (model/) carries the failure-probability sweeps, a self-test controller (rtl/rq_bist.sv) writes and reads the macro through its pins and goes through the stock OpenROAD flow, and doc/datasheet.rst is the macro's datasheet.
+Raven-Quad is a synchronous single-port SRAM hard macro of 32 words by 8 bits on SKY130, for handheld processor chips. It is built by array partitioning: the 256 cells form four 8x8 sub-blocks, each row one word and each sub-block with its own local bitlines, precharge and replica column. Two address bits select the sub-block and three its row, so an access moves one wordline of eight cells and the eight bitline pairs of one sub-block. Sense enable is self-timed: a replica column in each sub-block, whose eight replica cells sit on a dummy wordline loaded like a read wordline, trips a detector, and a delay stage whose ramp is discharged by copies of a read cell adds a 3-bit binary-weighted trim set on pins. The macro is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 under `$PDK_ROOT`; the sub-block, the sense amplifier and the sense-enable timer are drawn (layout/). Every macro bench simulates the sub-block from its extracted netlist and the rest of the periphery as its schematic, the amplifier and the timer included, while the drawn amplifier and timer are signed off extracted in configurations of their own. A production-trim target picks the trim code of each process, a Python model of the read (model/) carries the failure-probability sweeps, a self-test controller (rtl/rq_bist.sv) writes and reads the macro through its pins and goes through the stock OpenROAD flow, and doc/datasheet.rst is the macro's datasheet.
 
 ## Block diagram
 
@@ -74,6 +74,15 @@ The project's own rows, from the same run:
 | holdwake_errors (holdwake) | 0 | 0 | ss, 1.62 V, 125 C |
 | race_margin: register settling against the edge that takes it (race) | at least 60 ps | 101.8 (tt), 129.7 (ss), 91.9 (ff), 96.7 (sf), 110.8 ps (fs) | the real registers, clock generator, block select and drivers |
 | race_margin_fast_cold (race) | at least 60 ps | 75.7 ps | ff, 1.98 V, -40 C |
+
+The drawn sense amplifier and timer are judged alone, extracted, in signoff/rq_sense_amp.toml and signoff/rq_sae_timer.toml (run of RUNREF):
+
+| row | limit | tt | ss | ff | sf | fs | status |
+|---|---|---|---|---|---|---|---|
+| sa_offset_drawn: offset of the extracted amplifier with its read mux and load, 30 fixed seeds, mean minus and plus three sigma (offset) | within -36 and 36 mV | -20.9 / +23.7 | | | | | met |
+| trim_dnl: largest distance of a step between adjacent codes 0 to 7 from the mean step, extracted timer alone (timerrun) | at most 0.5 mean step | 0.066 | 0.036 | 0.071 | 0.054 | 0.058 | met |
+
+The amplifier's offset has a mean of +1.4 mV and a sigma of 7.43 mV extracted, against -1.0 and 6.67 mV on its schematic. A planted layout fault, la's met2 track drawn 9.6 um on past its inverter (tests/faults/sense_amp_long_latch_track.patch, still clean in DRC and LVS), fails sa_offset_drawn. The macro's configuration does not yet simulate these two blocks extracted: with both given their layout keys the power bench reads 218.6 uW at tt against the 200 uW limit, and the timer's wiring adds 70 ps from the wordline to SAE at code 0 (design notes). signoff/pending lists the drawn blocks in the macro as not built.
 
 The pattern bench writes and reads the checkerboard (even words 0x55, odd words 0xAA), its inverse, and a pass with a different value in every word, and it checks a read of opposite data right after a write in each sub-block. The smallest split of the five corners is 112.8 mV at fs and of the run 102.6 mV at ss, 1.62 V, 125 C, both above the project's 90 mV aim. The power, 198.9 uW, meets the 200 uW limit by 1.1 uW (Power below). The three planted faults of this configuration each fail their row in the same run: the bitcell with its pull-down and access sizes swapped (read_snm), the precharge released late, overlapping the wordline (model_split), and the self-test comparing the inverse pass against the true pattern (logic_bench); the drawn sub-block with a missing contact fails lvs in signoff/rq_subblock.toml. Open items are listed in signoff/pending with their reasons and figures. The clean clone has no ../shared/lock beside it, so its lock check had nothing to compare (N/A).
 
@@ -287,17 +296,52 @@ The stimulus visits the four blocks in turn, so the four lines of each kind draw
 
 ## Area
 
-The sub-block is drawn by layout/rq_subblock.py (klayout.db) under the kit's logic rules; `make layout` writes build/gds/rq_subblock.gds and doc/rq_subblock_layout.png. `signoff run signoff/rq_subblock.toml` gives 0 DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match (489 devices).
+Three blocks are drawn under the kit's logic rules with klayout.db scripts in layout/, which share the layer and rule constants of layout/rules.py; `make layout` writes build/gds/CELL.gds for each and the pictures in doc/. Each block has its own configuration of kind analog, and `signoff run` on it gives 0 DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match: rq_subblock (489 devices, signoff/rq_subblock.toml), rq_sense_amp (16 devices, signoff/rq_sense_amp.toml) and rq_sae_timer (70 devices, signoff/rq_sae_timer.toml).
 
 | cell | width (um) | height (um) | area (um2) |
 |---|---|---|---|
 | rq_bitcell, and rq_replica_cell from the same drawing | 5.42 | 2.58 | 13.98 |
 | precharge, equaliser and read and write mux leg, per column | 5.42 | 5.00 | 27.10 |
 | rq_subblock: 8x8 cells, replica column, mux row, taps | 52.61 | 23.26 | 1223.7 |
+| rq_sense_amp, on the column pitch | 5.42 | 22.24 | 120.5 |
+| rq_sae_timer | 21.925 | 14.825 | 325.0 |
 
-The 64 data cells fill 73 % of the sub-block. The long access (0.42/1.3) and pull-up (0.42/1.0) devices that set the read current make the cell large. The periphery is not drawn, so the macro has no area yet. Wiring capacitance per line in the extracted netlist (`signoff extract signoff/rq_subblock.toml`, build/work/layout/extract): bitline 5.1 fF, complement 4.85 fF, replica bitline 4.4 fF, wordline 13.0 fF, dummy wordline 14.5 fF.
+The 64 data cells fill 73 % of the sub-block. The long access (0.42/1.3) and pull-up (0.42/1.0) devices that set the read current make the cell large. Wiring capacitance per line in the extracted netlist (`signoff extract signoff/rq_subblock.toml`): bitline 5.1 fF, complement 4.85 fF, replica bitline 4.4 fF, wordline 13.0 fF, dummy wordline 14.5 fF.
+
+The sense amplifier is as wide as a column, so the eight tile in a row under the array with their sense lines on the sub-block's sense tracks. Its latch NMOS, latch PMOS and isolation pairs are each drawn in two rows as a common centroid with a dummy finger at each row end, its two sense-line loads are mirror images, and la and lb cross over on two met1 lines of equal length. The extracted la and lb carry 6.69 and 6.72 fF of wire. The timer's seven trim units sit in one row of nine slots in the order dummy, 2, 1, 2, 0, 2, 1, 2, dummy (the TRIM bit of each unit), so the units of each bit share one centre, and each slot is the same drawing of a 2.1/0.72 um capacitor with its transmission gate. Its eight cell copies use the bitcell's access and pull-down geometry, and its four detector inverters are alike at 1.15 um pitch, with rbl0 to rbl3 entering on equal met2 stubs. The extracted ramp carries 4.28 fF of wire and each unit node 0.95 to 0.98 fF.
+
+The macro's area below is an estimate: `make area` (rqmeasure.area) adds the drawn blocks' bounding boxes to the periphery not yet drawn, which it gives the transistor count of its schematic times the area per transistor of the drawn amplifier and timer (5.18 um2). It allows nothing for the wiring between blocks.
+
+| block | instances | transistors each | area each (um2) | area (um2) | from |
+|---|---|---|---|---|---|
+| rq_subblock | 4 | 489 | 1223.7 | 4895 | layout |
+| rq_dff | 15 | 20 | 103.6 | 1554 | estimate |
+| rq_wordline_driver | 36 | 6 | 31.1 | 1119 | estimate |
+| rq_sense_amp | 8 | 16 | 120.5 | 964 | layout |
+| rq_write_driver | 8 | 18 | 93.3 | 746 | estimate |
+| rq_block_select | 1 | 136 | 704.6 | 705 | estimate |
+| rq_clock_generator | 1 | 98 | 507.8 | 508 | estimate |
+| rq_output_latch | 8 | 12 | 62.2 | 497 | estimate |
+| rq_predecoder | 1 | 64 | 331.6 | 332 | estimate |
+| rq_sae_timer | 1 | 70 | 325.0 | 325 | layout |
+| rq_nand2_x7 | 4 | 4 | 20.7 | 83 | estimate |
+| drawn blocks | | | | 6184 | layout |
+| periphery not drawn | | | | 5544 | estimate |
+| macro, blocks only | | | | 11728 | estimate |
+
+Against it stands what a chip designer would otherwise use for 32 words: `make ffarray` takes rtl/rq_ff_array.sv, 32 x 8 enable flip-flops with the macro's pins (CLK, CEN, WEN, A[4:0], D[7:0], Q[7:0]) and a registered read, through the stock OpenROAD flow on sky130hd at the macro's 20 ns cycle (flow/ff_array.sh, build/ff_array, doc/ff_array.csv):
+
+| figure | flip-flop array, stock flow | Raven-Quad |
+|---|---|---|
+| standard-cell area | 12065 um2 (264 flip-flops, 7928 um2 of them) | |
+| die area | 30151 um2 (core 28858 um2, 41.8 % used) | about 11700 um2 of blocks, estimate above |
+| power | 1128 uW at tt, 1.8 V, 25 C, the flow's default activity (inputs toggling 0.1 a cycle) | 198.9 uW at tt, a write and a read alternating with every bit changing (power row) |
+
+The two power figures do not share an activity, so they compare only in size. The flow's setup slack at tt is 0.86 ns and its route has no DRC or antenna violation.
 
 ![rq_subblock layout](doc/rq_subblock_layout.png)
+
+![rq_sense_amp layout](doc/rq_sense_amp_layout.png) ![rq_sae_timer layout](doc/rq_sae_timer_layout.png)
 
 ## Run time
 
@@ -339,20 +383,20 @@ Run the tests (the measurement unit tests, the check that generated netlists are
 
     make test
 
-`.ci/run` installs the system and Python packages that these commands use and then calls `make test`. The runs outside CI are `make trim` (writes trim/codes.spice and trim/record.csv), `make sweeps` (doc/model_sweeps.csv and doc/model_failure.png), `make plots` (the datasheet's read and split plots, from a model run at tt and the runs of `make tracking`), `make codes CODE=K`, `make tracking`, `make -j 4 crossings`, `make mismatch`, `make powerblocks` and `make blockruns`.
+`.ci/run` installs the system and Python packages that these commands use and then calls `make test`. The runs outside CI are `make trim` (writes trim/codes.spice and trim/record.csv), `make sweeps` (doc/model_sweeps.csv and doc/model_failure.png), `make plots` (the datasheet's read and split plots, from a model run at tt and the runs of `make tracking`), `make codes CODE=K`, `make tracking`, `make -j 4 crossings`, `make mismatch`, `make powerblocks`, `make blockruns`, `make area` (the area estimate) and `make ffarray` (the flip-flop array through the stock flow).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit per block, and the gate cells at fixed sizes (`rq_inv`, `rq_inv_x2`, `rq_nand2_min` and the others), because ngspice keeps every model bin of a kit device whose size is a parameter; `rq_subblock.spice` is written by `gen_subblock.py` and `raven_quad.spice` (with the split-supply, all-blocks and one-sub-block variants in benches/) by `gen_top.py` |
-| layout/ | `rq_subblock.py`, which draws the leaf cells and the sub-block, and `plot.py`, which draws the picture in doc/ |
+| layout/ | `rq_subblock.py` (the sub-block and its leaf cells), `rq_sense_amp.py` and `rq_sae_timer.py`, which draw the three blocks, `rules.py`, their shared layers and rules, and `plot.py`, which draws the pictures in doc/ |
 | benches/ | plain ngspice decks, one per row of the specification, the register race bench, the block runs, the slice benches and the model's two decks; the stimulus files are written by `gen_pattern.py`; `logic/` holds the self-test's benches |
 | trim/ | `codes.spice`, the trim code of each process, and `record.csv`, the figures of every code run; both written by `make trim` |
 | model/ | the read model (`split.py`), its bench (`bench.py`), the mismatch sigmas it reads (`mismatch.py`) and the sweeps (`sweeps.py`) |
-| rtl/ | the self-test controller `rq_bist.sv` and the behavioural macro `raven_quad_model.sv` of its bench |
-| flow/ | `run.sh`, which takes rq_bist through the stock OpenROAD flow, with its configuration, SDC and per-corner report |
-| rqmeasure/ | the Python measurements of the pattern, energy and mismatch runs, the read-by-read comparison of two pattern records (`python3 -m rqmeasure.pattern compare`), the trim bench and selection, the logic benches' runner and the flow's report parser |
-| signoff/ | the two sign-off configurations, their locked limits and the pending list |
+| rtl/ | the self-test controller `rq_bist.sv`, the behavioural macro `raven_quad_model.sv` of its bench, and `rq_ff_array.sv`, the flip-flop array of the area comparison |
+| flow/ | `run.sh`, which takes rq_bist through the stock OpenROAD flow, with its configuration, SDC and per-corner report, and `ff_array.sh` with `ff_array/`, the same for the flip-flop array |
+| rqmeasure/ | the Python measurements of the pattern, energy and mismatch runs, the read-by-read comparison of two pattern records (`python3 -m rqmeasure.pattern compare`), the trim bench and selection, the timer's trim linearity (`trim_dnl`), the macro's area estimate (`area`), the logic benches' runner and the parsers of the two flows' reports |
+| signoff/ | the four sign-off configurations (the macro and the three drawn blocks), their locked limits and the pending list |
 | tests/ | unit tests, planted faults (`faults/`), own test inputs (`cases/`) and files copied from flow runs (`fixtures/`) |
-| doc/ | the datasheet, the design review, the notes on design failures, the mismatch table, the model's sweeps, the plots and their generator `plots.py`, and the layout picture |
+| doc/ | the datasheet, the design review, the notes on design failures, the mismatch table, the model's sweeps, the plots and their generator `plots.py`, the flip-flop array's figures (`ff_array.csv`, written by `make ffarray`) and the layout pictures |
