@@ -23,6 +23,14 @@ x5 rbl0 hi hi hi hi lo hi rd_acc sae5 vdd 0 rq_sae_timer
 x6 rbl0 hi hi hi lo hi hi rd_acc sae6 vdd 0 rq_sae_timer
 x7 rbl0 hi hi hi hi hi hi rd_acc sae7 vdd 0 rq_sae_timer
 
+* code 0 with the edge on each of the other replica inputs
+x0r1 hi rbl0 hi hi lo lo lo rd_acc sae0r1 vdd 0 rq_sae_timer
+x0r2 hi hi rbl0 hi lo lo lo rd_acc sae0r2 vdd 0 rq_sae_timer
+x0r3 hi hi hi rbl0 lo lo lo rd_acc sae0r3 vdd 0 rq_sae_timer
+cl0r1 sae0r1 0 100f
+cl0r2 sae0r2 0 100f
+cl0r3 sae0r3 0 100f
+
 * eight amplifier tails, their isolation gates and the spine wire
 cl0 sae0 0 100f
 cl1 sae1 0 100f
@@ -59,6 +67,9 @@ meas tran delay4 trig v(rbl0) val=$&half fall=1 targ v(sae4) val=$&half rise=1
 meas tran delay5 trig v(rbl0) val=$&half fall=1 targ v(sae5) val=$&half rise=1
 meas tran delay6 trig v(rbl0) val=$&half fall=1 targ v(sae6) val=$&half rise=1
 meas tran delay7 trig v(rbl0) val=$&half fall=1 targ v(sae7) val=$&half rise=1
+meas tran delay0r1 trig v(rbl0) val=$&half fall=1 targ v(sae0r1) val=$&half rise=1
+meas tran delay0r2 trig v(rbl0) val=$&half fall=1 targ v(sae0r2) val=$&half rise=1
+meas tran delay0r3 trig v(rbl0) val=$&half fall=1 targ v(sae0r3) val=$&half rise=1
 meas tran delay_off trig v(rd_acc) val=$&half fall=1 targ v(sae7) val=$&half fall=1
 
 * currents
@@ -75,6 +86,12 @@ let t_sae_code5_ps = delay5 * 1e12
 let t_sae_code6_ps = delay6 * 1e12
 let t_sae_code7_ps = delay7 * 1e12
 let step_ps = (delay7 - delay0) / 7 * 1e12
+let t_sae_input1_ps = delay0r1 * 1e12
+let t_sae_input2_ps = delay0r2 * 1e12
+let t_sae_input3_ps = delay0r3 * 1e12
+let earliest = min(min(delay0, delay0r1), min(delay0r2, delay0r3))
+let latest = max(max(delay0, delay0r1), max(delay0r2, delay0r3))
+let input_spread_ps = (latest - earliest) * 1e12
 let t_sae_off_ps = delay_off * 1e12
 let i_idle_ua = i_idle * 1e6
 let i_cell_ua = i_cell * 1e6
@@ -89,6 +106,10 @@ echo "t_sae_code5_ps = $&t_sae_code5_ps"
 echo "t_sae_code6_ps = $&t_sae_code6_ps"
 echo "t_sae_code7_ps = $&t_sae_code7_ps"
 echo "step_ps = $&step_ps"
+echo "t_sae_input1_ps = $&t_sae_input1_ps"
+echo "t_sae_input2_ps = $&t_sae_input2_ps"
+echo "t_sae_input3_ps = $&t_sae_input3_ps"
+echo "input_spread_ps = $&input_spread_ps"
 echo "t_sae_off_ps = $&t_sae_off_ps"
 echo "i_idle_ua = $&i_idle_ua"
 echo "i_cell_ua = $&i_cell_ua"

@@ -43,6 +43,10 @@ DRIVER_N_FINGERS = 4
 # trim bit of each unit slot
 TRIM_ORDER = (None, 2, 1, 2, 0, 2, 1, 2, None)
 
+# detector gates and rbl contact, offsets from the hit line in um
+DETECTOR_GATE = 0.24
+RBL_CONTACT = 0.36
+
 # further rule values, in um
 POLY_CONTACT_TO_DIFF = 0.19
 POLY_CONTACT_TO_PDIFF = 0.235
@@ -55,6 +59,7 @@ RAMP_HALF = 0.07
 
 # plan
 UNIT = 1.1
+SLICE = 1.05
 STACK_JOINT = 0.3
 ROW_TOP = 2.52
 ROW_UPPER_N = 1.14
@@ -80,6 +85,7 @@ def check_sizes():
     require(ACCESS == BITCELL_ACCESS and PULL_DOWN == BITCELL_PULL_DOWN,
             "the cell copies must keep the bitcell's access and pull-down sizes")
     require(PULL_DOWN[0] >= ACCESS[0], "the cell copies need the pull-down at least as wide as the access device")
+    require(PRECHARGE[0] == DETECTOR_P[0] / 2, "xrp shares the detector p strip, so it must be one finger wide")
 
     # rows of fixed height
     for name in ("DETECTOR_P", "NAND_P", "INVERTER_P"):
@@ -244,20 +250,28 @@ class Plan:
         self.top_rail = snap(sum(self.top_tap) / 2)
         self.height = round(self.top_tap[1] + IMPLANT_ENCLOSURE, 3)
 
+        # slice rows
+        # the cascodes sit far enough under the detector n row for their gate contacts to clear its gates
+        self.cascode_top = round(self.n_switch[1] - DETECTOR_N[0] - 0.84, 3)
+        self.hit_low = round(self.cascode_top + POLY_CONTACT_TO_DIFF + HALF, 3)
+        self.rbl_y = round(self.n_switch[1] + POLY_CONTACT_TO_DIFF + HALF, 3)
+        self.detector_p = round(self.p_switch[0] + 0.06, 3)
+        p_top = self.detector_p + DETECTOR_P[0] / 2
+        self.hit_top = round(p_top + POLY_OVERHANG + POLY_SPACE + HALF + LI_ENCLOSURE + 0.005, 3)
+
         # columns
         self.copies = 0.6
         self.copy_pitch = 1.2
-        self.hit = [5.3, 5.76, 6.22, 6.68]
-        self.cascode = 7.7
-        self.threshold = 9.78
-        self.detectors = [round(0.62 + 1.15 * k, 3) for k in range(4)]
-        self.detector_stubs = [round(self.p_top[1] - 0.42 + 0.42 * k, 3) for k in range(4)]
+        self.slices = [round(5.56 + SLICE * k, 3) for k in range(4)]
+        self.threshold = 10.18
         self.vss_link = 1.6
-        self.hold = 7.25
+        # rd_acc rises between the last two copy columns, clear of the r0 riser
+        self.rd_acc_track = 4.0
+        self.vdd_spur = 3.6
         self.nand_p = 11.75
         self.driver = 13.64
         self.inverters = [round(16.6 + 1.26 * k, 3) for k in range(4)]
-        self.array = 11.4
+        self.array = 11.8
         self.array_end = round(self.array + len(TRIM_ORDER) * UNIT, 3)
         self.vss_well = (round(self.array - HALF - DIFF_ENCLOSURE - NWELL_ENCLOSURE, 3),
                          round(self.array_end + HALF + DIFF_ENCLOSURE + NWELL_ENCLOSURE, 3))
@@ -427,65 +441,122 @@ def draw_copies(cell, plan):
     vline(cell, "met2", strap, plan.bottom_rail, plan.copy_top, 0.13)
 
 
-def draw_cascodes(cell, plan):
-    """xrs0..3 as one turned strip, r0 rows joined on the left and ramp rows on the right."""
-    items = ["c"]
-    for _ in range(4):
-        items += [CASCODE[1], "c"]
-    height = 2 * DIFF_ENCLOSURE + 5 * CONTACT + 4 * CASCODE[1] + 8 * GATE_GAP
-    x = plan.cascode
-    require(plan.n_switch[1] - height >= plan.bottom_tap[1] + DIFF_SPACE, "the cascode stack is too tall for its slot")
-    strip = Fingers(cell, round(plan.n_switch[1] - height, 3), x, CASCODE[0], items, turned=True)
-    rows = strip.contacts
-    plan.hit_levels = []
-    left, right = round(x - 0.3, 3), round(x + CASCODE[0] + 0.3, 3)
-    for index, y in enumerate(rows):
-        if index % 2 == 0:
-            cell.box("li", left - HALF, y - HALF, strip.li_ends[0], y + HALF)
-        else:
-            cell.box("li", strip.li_ends[1], y - HALF, right + HALF, y + HALF)
-    vline(cell, "li", left, plan.copy_r0, rows[-1], HALF)
-    vline(cell, "li", right, rows[1], plan.p_switch[0] + 0.3, HALF)
-    cell.mcon(left, plan.copy_r0)
-    cell.mcon(right, plan.ramp)
-    hline(cell, "met1", plan.copy_r0_end, left, plan.copy_r0, MET1_PAD)
-    plan.r0_x = left
+def draw_core(cell, plan):
+    """Detectors, hold stack and cascodes as four identical slices, one a replica line.
 
-    # gate pads alternate sides, because they do not fit at the gate pitch
-    for index, (low, high) in enumerate(strip.gates):
-        y = round((low + high) / 2, 3)
-        side = -1 if index % 2 == 0 else 1
-        contact = round(left - 0.34 if side < 0 else right + 0.34, 3)
-        if side < 0:
-            cell.box("poly", contact, low, x, high)
-        else:
-            cell.box("poly", x + CASCODE[0], low, contact, high)
-        gate_contact(cell, contact, y, along_x=False)
-        cell.mcon(contact, y)
-        hline(cell, "met1", plan.hit[index], contact, y, 0.1)
-        cell.via(plan.hit[index], y)
-        plan.hit_levels.append(y)
-    plan.ramp_left = right
-    plan.cascode_right = round(right + 0.34 + HALF, 3)
+    Each slice is a column of cascode, detector n, detector p pair and hold device, joined by one li hit
+    line. Slice c serves replica line 3 - c, so that the hold stack runs from r0 at the left to vdd at the
+    right. xrp ends the detector p strip.
+    """
+    columns = plan.slices
+    pad = HALF + 0.05
 
+    # cascodes, r0 on the left and the ramp on the right
+    # each has its own island, because contacts shared at the slice pitch put about 50 % more
+    # junction on the ramp than the schematic has
+    cascode_low = round(plan.cascode_top - CASCODE[0], 3)
+    cascodes = []
+    for column in columns:
+        start = round(column - CASCODE[1] / 2 - GATE_GAP - CONTACT - DIFF_ENCLOSURE, 3)
+        cascodes.append(Fingers(cell, start, cascode_low, CASCODE[0], ["c", CASCODE[1], "c"]))
+    r0_row, ramp_row = cascodes[0].along[0], cascodes[0].along[-1]
+    for device in cascodes:
+        cell.mcon(device.contacts[0], r0_row)
+        cell.mcon(device.contacts[1], ramp_row)
+    hline(cell, "met1", plan.copy_r0_end, cascodes[-1].contacts[0], r0_row, 0.1)
 
-def draw_precharge(cell, plan):
-    """xrp above the cascodes, its ramp contact on the cascodes' ramp column."""
-    ramp = plan.ramp_left
-    x = round(ramp + HALF + DIFF_ENCLOSURE - (4 * HALF + 2 * DIFF_ENCLOSURE + 2 * GATE_GAP + PRECHARGE[1]), 3)
-    device = Fingers(cell, x, plan.p_switch[0], PRECHARGE[0], ["c", PRECHARGE[1], "c"])
-    require(device.u[1] + DIFF_SPACE <= plan.threshold, "the cascodes and xrp are too wide for their slot")
-    require(plan.p_switch[0] + PRECHARGE[0] + POLY_CONTACT_TO_PDIFF + 2 * HALF < plan.vdd_tap[0] - 0.2,
-            "PRECHARGE is too wide for the lower p row")
-    vdd = device.contacts[0]
-    cell.box("li", vdd - HALF, device.li_ends[1], vdd + HALF, plan.vdd_rail)
-    y = round(plan.p_switch[0] + PRECHARGE[0] + POLY_CONTACT_TO_PDIFF + HALF, 3)
-    low, high = device.gates[0]
-    cell.box("poly", low, plan.p_switch[0] + PRECHARGE[0], high, y)
-    gate_contact(cell, ramp, y)
-    cell.box("poly", low, y - HALF - 0.05, ramp, y + HALF + 0.05)
-    cell.mcon(ramp, y)
-    plan.precharge_gate = (ramp, y)
+    # detector n, hit contact under the column and vss on the right
+    n_low = round(plan.n_switch[1] - DETECTOR_N[0], 3)
+    n_gap = round(DETECTOR_GATE - HALF - DETECTOR_N[1] / 2, 3)
+    vss_contacts = []
+    for column in columns:
+        device = Fingers(cell, round(column - HALF - DIFF_ENCLOSURE, 3), n_low, DETECTOR_N[0],
+                         [("c", n_gap), DETECTOR_N[1], "c"])
+        low, high = device.gates[0]
+        cell.box("poly", low, plan.n_switch[1], high, plan.rbl_y + pad)
+        vss_contacts.append(device.contacts[1])
+    vss_row = device.along[0]
+    for column in vss_contacts:
+        cell.mcon(column, vss_row)
+    hline(cell, "met1", plan.copy_r0_end, vss_contacts[-1], vss_row, 0.1)
+
+    # detector p pairs and xrp on one strip, vdd shared between the pairs
+    p_low = plan.detector_p
+    outer = round((SLICE - 2 * DETECTOR_GATE - DETECTOR_P[1] - CONTACT) / 2, 3)
+    items = [("c", outer)]
+    for index in range(4):
+        items += [DETECTOR_P[1], "c", DETECTOR_P[1], ("c", outer)]
+    items += [PRECHARGE[1], "c"]
+    start = round(columns[0] - DETECTOR_GATE - DETECTOR_P[1] / 2 - outer - CONTACT - DIFF_ENCLOSURE, 3)
+    p_strip = Fingers(cell, start, p_low, DETECTOR_P[0] / 2, items)
+    require(p_strip.u[1] + DIFF_SPACE <= plan.threshold, "the detector p strip runs into xthp")
+    p_top = p_strip.v[1]
+    vdd_row = p_strip.along[len(p_strip.along) // 2]
+    vdd_contacts = p_strip.contacts[0:9:2]
+    for column in vdd_contacts:
+        cell.mcon(column, vdd_row)
+    hline(cell, "met1", plan.vdd_spur, vdd_contacts[-1], vdd_row, 0.1)
+    vline(cell, "met1", plan.vdd_spur, vdd_row, plan.vdd_rail, 0.1)
+
+    # rbl contacts in the well gap, each on the bridge that joins its three gates
+    plan.rbl_contacts = []
+    for index, column in enumerate(columns):
+        left, right = p_strip.gates[2 * index], p_strip.gates[2 * index + 1]
+        for low, high in (left, right):
+            cell.box("poly", low, plan.rbl_y - pad, high, p_low)
+        x = round(column + RBL_CONTACT, 3)
+        cell.box("poly", left[0], plan.rbl_y - pad, x, plan.rbl_y + pad)
+        gate_contact(cell, x, plan.rbl_y, along_x=False)
+        up_to(cell, x, plan.rbl_y, 2)
+        vline(cell, "met2", x, plan.rbl_y, plan.height - 0.07, 0.07)
+        plan.rbl_contacts.append(x)
+
+    # hold stack, one island a slice with the joints strapped in li
+    # shared diffusion at the slice pitch would triple the joint junctions, and every joint between
+    # r0 and the device that turns off discharges with r0
+    hold_low = round(plan.hit_top + HALF + POLY_CONTACT_TO_PDIFF, 3)
+    islands = []
+    for column in columns:
+        start = round(column - HOLD[1] / 2 - GATE_GAP - CONTACT - DIFF_ENCLOSURE, 3)
+        islands.append(Fingers(cell, start, hold_low, HOLD[0], ["c", HOLD[1], "c"]))
+    require(islands[0].v[1] <= plan.p_top[1], "the hold stack is taller than the well")
+    strap = islands[0].along[len(islands[0].along) // 2]
+    for left, right in zip(islands, islands[1:]):
+        hline(cell, "li", left.contacts[1], right.contacts[0], strap, HALF)
+    r0_end, vdd_end = islands[0].contacts[0], islands[-1].contacts[1]
+    plan.hold_span = (round(islands[0].u[0] - DIFF_SPACE, 3), round(islands[-1].u[1] + DIFF_SPACE, 3))
+    cell.mcon(vdd_end, plan.vdd_rail)
+    low = islands[0].along[0]
+    cell.mcon(r0_end, low)
+    cell.via(r0_end, low)
+    cell.via(r0_end, r0_row)
+    vline(cell, "met2", r0_end, r0_row, low, 0.07)
+
+    # hit lines
+    for index, column in enumerate(columns):
+        low, high = cascodes[index].gates[0]
+        cell.box("poly", low, cascodes[index].v[1], high, plan.hit_low)
+        gate_contact(cell, column, plan.hit_low, along_x=False)
+        low, high = islands[index].gates[0]
+        cell.box("poly", low, plan.hit_top, high, hold_low)
+        gate_contact(cell, column, plan.hit_top, along_x=False)
+        vline(cell, "li", column, plan.hit_low, plan.hit_top, HALF)
+
+    # xrp gate to rd_acc, ramp from its drain down to the cascodes
+    low, high = p_strip.gates[-1]
+    gate_x = round((low + high) / 2, 3)
+    cell.box("poly", low, p_top, high, plan.hit_top)
+    gate_contact(cell, gate_x, plan.hit_top, along_x=False)
+    cell.mcon(gate_x, plan.hit_top)
+    plan.precharge_gate = (gate_x, plan.hit_top)
+    ramp_x = p_strip.contacts[-1]
+    cell.box("li", ramp_x - HALF, plan.ramp - HALF, ramp_x + HALF, p_strip.li_ends[0])
+    cell.mcon(ramp_x, plan.ramp)
+    hline(cell, "met1", cascodes[0].contacts[1], ramp_x, ramp_row, RAMP_HALF)
+    vline(cell, "met1", ramp_x, ramp_row, plan.ramp, RAMP_HALF)
+    plan.ramp_left = ramp_x
+    plan.cascode_right = round(ramp_x + HALF, 3)
+    plan.detector_inputs = [plan.rbl_contacts[3 - index] for index in range(4)]
 
 
 def draw_threshold(cell, plan):
@@ -550,73 +621,11 @@ def draw_bottom_taps(cell, plan):
     cell.box("li", low, plan.bottom_rail - HALF, high, plan.bottom_rail + HALF)
 
 
-def draw_detector(cell, plan, x, index):
-    """One replica detector, its input contacted above the n device and its output on a met1 stub."""
-    p_device = Fingers(cell, x, plan.p_top[0], DETECTOR_P[0], ["c", DETECTOR_P[1], "c"])
-    gate = p_device.centre(0)
-    require(DETECTOR_N[0] <= plan.n_top[1] - plan.n_top[0], "DETECTOR_N is too wide for the upper n row")
-    # the vss column keeps one li space from the input pad over the gate
-    wide = round(HALF + LI_SPACE - DETECTOR_N[1] / 2, 3)
-    left = round(gate - DETECTOR_N[1] / 2 - wide - 2 * HALF - DIFF_ENCLOSURE, 3)
-    n_device = Fingers(cell, left, plan.n_top[0], DETECTOR_N[0], [("c", wide), DETECTOR_N[1], "c"])
-
-    # input
-    low, high = p_device.gates[0]
-    cell.box("poly", low, plan.p_top[1], high, plan.n_top[0] - POLY_OVERHANG + 0.01)
-    low, high = n_device.gates[0]
-    cell.box("poly", low, n_device.v[1], high, plan.detector_contact)
-    gate_contact(cell, gate, plan.detector_contact, along_x=False)
-    up_to(cell, gate, plan.detector_contact, 2)
-    vline(cell, "met2", gate, plan.detector_contact, plan.height - 0.07, 0.07)
-
-    # supplies and output
-    vdd, out = p_device.contacts
-    cell.box("li", vdd - HALF, plan.vdd_rail, vdd + HALF, p_device.li_ends[0])
-    vss, out_n = n_device.contacts
-    cell.box("li", vss - HALF, n_device.li_ends[1], vss + HALF, plan.top_rail)
-    cell.box("li", min(out, out_n) - HALF, p_device.li_ends[1] - 0.1, max(out, out_n) + HALF, n_device.li_ends[0] + 0.1)
-    y = plan.detector_stubs[index]
-    column = out if y < plan.p_top[1] else out_n
-    cell.mcon(column, y)
-    hline(cell, "met1", column, plan.hit[index], y, 0.1)
-    cell.via(plan.hit[index], y)
-    vline(cell, "met2", plan.hit[index], plan.hit_levels[index], y, 0.07)
-    return gate
-
-
-def draw_hold(cell, plan):
-    """xst0..3 as one turned stack from vdd up to r0, gates contacted on the left."""
-    items = ["c", HOLD[1], "j", HOLD[1], "j", HOLD[1], "j", HOLD[1], "c"]
-    x = plan.hold
-    stack = Fingers(cell, plan.p_top[0], x, HOLD[0], items, turned=True)
-    require(stack.u[1] <= plan.p_top[1], "the hold stack is taller than the upper p row")
-    require(stack.v[1] + DIFF_SPACE <= plan.nand_p, "the hold stack is too wide for its slot")
-    vdd_row, r0_row = stack.contacts
-    for column in stack.along[::3]:
-        cell.box("li", column - HALF, plan.vdd_rail, column + HALF, vdd_row)
-    contact = round(x - POLY_CONTACT_TO_PDIFF - HALF, 3)
-    for index, (low, high) in enumerate(stack.gates):
-        y = round((low + high) / 2, 3)
-        cell.box("poly", contact, low, x, high)
-        gate_contact(cell, contact, y)
-        cell.mcon(contact, y)
-        hline(cell, "met1", plan.hit[index], contact, y, 0.1)
-        cell.via(plan.hit[index], y)
-
-    # r0 down to the cascodes
-    column = stack.along[0]
-    cell.mcon(column, r0_row)
-    cell.via(column, r0_row)
-    vline(cell, "met2", plan.r0_x, plan.copy_r0, r0_row, 0.07)
-    hline(cell, "met2", plan.r0_x, column, r0_row, 0.07)
-    cell.via(plan.r0_x, plan.copy_r0)
-
-
 def draw_nand(cell, plan):
     """fire_b = nand(thr, rd_acc): the n stack turned over the hold stack, the p pair beside it."""
     # the n stack is placed so that its thr contact sits over the thr column below
     x = round(plan.thr_x - POLY_CONTACT_TO_DIFF - HALF - NAND_N[0], 3)
-    require(x >= plan.hit[-1] + 0.5, "the nand n stack is too wide for its slot")
+    require(x >= plan.rd_acc_track + 0.5, "the nand n stack is too wide for its slot")
     stack = Fingers(cell, plan.n_top[0], x, NAND_N[0], ["c", NAND_N[1], "j", NAND_N[1], "c"], turned=True,
                     joint=DIFF_OVERHANG)
     require(stack.u[1] <= plan.n_top[1], "the nand stack is taller than the upper n row")
@@ -650,8 +659,8 @@ def draw_nand(cell, plan):
     cell.box("poly", contact, acc_line[0], x, acc_line[1])
     gate_contact(cell, contact, y)
     cell.mcon(contact, y)
-    hline(cell, "met1", plan.rd_acc_x, contact, y, 0.1)
-    cell.via(plan.rd_acc_x, y)
+    hline(cell, "met1", plan.rd_acc_track, contact, y, 0.1)
+    cell.via(plan.rd_acc_track, y)
 
     # fire_b
     fire = pair.contacts[1]
@@ -747,10 +756,11 @@ def draw_inverter(cell, plan, x):
 def draw_routes(cell, plan):
     """Nets between the blocks, and the ports."""
     # rd_acc
-    x = plan.rd_acc_x
     low = plan.rd_acc_contacts[0]
-    cell.mcon(x, low)
-    cell.via(x, low)
+    cell.mcon(plan.rd_acc_x, low)
+    cell.via(plan.rd_acc_x, low)
+    x = plan.rd_acc_track
+    hline(cell, "met2", x, plan.rd_acc_x, low, 0.07)
     vline(cell, "met2", x, low, plan.height - 0.07, 0.07)
     gate_x, gate_y = plan.precharge_gate
     cell.via(x, gate_y)
@@ -802,22 +812,26 @@ def draw_supplies(cell, plan):
     cell.box("met1", 0, plan.top_rail - MET1_PAD, width, plan.top_rail + MET1_PAD)
     cell.box("nwell", 0, plan.well_bottom, width, plan.well_top)
 
-    # tap rows
+    # tap rows, the vdd row broken where the hold stack crosses it
+    gap = plan.hold_span
     for (low, high), implant in ((plan.vdd_tap, None), (plan.top_tap, cell.pimplant)):
         y = round((low + high) / 2, 3)
-        cell.box("tap", 0.2, low, width - 0.2, high)
-        if implant is None:
-            cell.ntaps.insert(db.Box(nm(0.2), nm(low), nm(width - 0.2), nm(high)))
-        else:
-            implant.insert(db.Box(nm(0.2 - IMPLANT_ENCLOSURE), nm(low - IMPLANT_ENCLOSURE),
-                                  nm(width - 0.2 + IMPLANT_ENCLOSURE), nm(high + IMPLANT_ENCLOSURE)))
         count = int((width - 0.6) / 0.55)
-        for i in range(count + 1):
-            x = round(0.4 + i * 0.55, 3)
-            cell.diff_contact(x, y)
-            if i % 2 == 0:
-                cell.mcon(x, y, pad=False)
-        cell.box("li", 0.4 - HALF - LI_ENCLOSURE, y - HALF, 0.4 + count * 0.55 + HALF + LI_ENCLOSURE, y + HALF)
+        spans = [(0.2, width - 0.2)] if implant is not None else [(0.2, gap[0]), (gap[1], width - 0.2)]
+        for left, right in spans:
+            cell.box("tap", left, low, right, high)
+            if implant is None:
+                cell.ntaps.insert(db.Box(nm(left), nm(low), nm(right), nm(high)))
+            else:
+                implant.insert(db.Box(nm(left - IMPLANT_ENCLOSURE), nm(low - IMPLANT_ENCLOSURE),
+                                      nm(right + IMPLANT_ENCLOSURE), nm(high + IMPLANT_ENCLOSURE)))
+            xs = [round(0.4 + i * 0.55, 3) for i in range(count + 1)]
+            xs = [x for x in xs if left + 0.2 <= x <= right - 0.2]
+            for x in xs:
+                cell.diff_contact(x, y)
+                if round((x - 0.4) / 0.55) % 2 == 0:
+                    cell.mcon(x, y, pad=False)
+            cell.box("li", xs[0] - HALF - LI_ENCLOSURE, y - HALF, xs[-1] + HALF + LI_ENCLOSURE, y + HALF)
 
 
 def finish(cell, plan):
@@ -863,12 +877,9 @@ def draw_top(layout, plan):
     top.npc, top.pimplant, top.ntaps = db.Region(), db.Region(), db.Region()
     draw_trim_array(top, plan)
     draw_copies(top, plan)
-    draw_cascodes(top, plan)
-    draw_precharge(top, plan)
+    draw_core(top, plan)
     draw_threshold(top, plan)
     draw_bottom_taps(top, plan)
-    plan.detector_inputs = [draw_detector(top, plan, x, index) for index, x in enumerate(plan.detectors)]
-    draw_hold(top, plan)
     draw_nand(top, plan)
     draw_driver(top, plan)
     plan.inverter_pins = [draw_inverter(top, plan, x) for x in plan.inverters]
