@@ -341,7 +341,7 @@ Its bench (Icarus, against a behavioural macro) passes a good macro and reports 
 Area and layout
 ---------------
 
-Three blocks are drawn under the kit's logic rules (layout/) and are clean in the kit's KLayout DRC deck and Magic's full rules, with an LVS match, each in its own configuration: the sub-block (489 devices, 52.61 x 23.26 um, 1223.7 um2, of which the 64 data cells fill 73 %; the bitcell measures 5.42 x 2.58 um), the sense amplifier on the 5.42 um column pitch (16 devices, 5.42 x 22.24 um, 120.5 um2) and the sense-enable timer (70 devices, 21.925 x 14.825 um, 325.0 um2). The rest of the periphery is not drawn. From the drawn blocks and the periphery's transistor count at the drawn amplifier's and timer's area per transistor, the macro's blocks come to about 11700 um2, an estimate with nothing for the wiring between them (make area). A 32 x 8 flip-flop array with the same pins and cycle takes 12065 um2 of standard cells on a 30151 um2 die through the stock OpenROAD flow on sky130hd (make ffarray).
+Three blocks are drawn under the kit's logic rules (layout/) and are clean in the kit's KLayout DRC deck and Magic's full rules, with an LVS match, each in its own configuration: the sub-block (489 devices, 52.61 x 23.26 um, 1223.7 um2, of which the 64 data cells fill 73 %; the bitcell measures 5.42 x 2.58 um), the sense amplifier on the 5.42 um column pitch (16 devices, 5.42 x 22.24 um, 120.5 um2) and the sense-enable timer (70 devices, 22.325 x 14.825 um, 331.0 um2). The rest of the periphery is not drawn. From the drawn blocks and the periphery's transistor count at the drawn amplifier's and timer's area per transistor, the macro's blocks come to about 11800 um2, an estimate with nothing for the wiring between them (make area). A 32 x 8 flip-flop array with the same pins and cycle takes 12065 um2 of standard cells on a 30151 um2 die through the stock OpenROAD flow on sky130hd (make ffarray).
 
 .. image:: rq_subblock_layout.png
 

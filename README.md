@@ -304,37 +304,37 @@ Three blocks are drawn under the kit's logic rules with klayout.db scripts in la
 | precharge, equaliser and read and write mux leg, per column | 5.42 | 5.00 | 27.10 |
 | rq_subblock: 8x8 cells, replica column, mux row, taps | 52.61 | 23.26 | 1223.7 |
 | rq_sense_amp, on the column pitch | 5.42 | 22.24 | 120.5 |
-| rq_sae_timer | 21.925 | 14.825 | 325.0 |
+| rq_sae_timer | 22.325 | 14.825 | 331.0 |
 
 The 64 data cells fill 73 % of the sub-block. The long access (0.42/1.3) and pull-up (0.42/1.0) devices that set the read current make the cell large. Wiring capacitance per line in the extracted netlist (`signoff extract signoff/rq_subblock.toml`): bitline 5.1 fF, complement 4.85 fF, replica bitline 4.4 fF, wordline 13.0 fF, dummy wordline 14.5 fF.
 
-The sense amplifier is as wide as a column, so the eight tile in a row under the array with their sense lines on the sub-block's sense tracks. Its latch NMOS, latch PMOS and isolation pairs are each drawn in two rows as a common centroid with a dummy finger at each row end, its two sense-line loads are mirror images, and la and lb cross over on two met1 lines of equal length. The extracted la and lb carry 6.69 and 6.72 fF of wire. The timer's seven trim units sit in one row of nine slots in the order dummy, 2, 1, 2, 0, 2, 1, 2, dummy (the TRIM bit of each unit), so the units of each bit share one centre, and each slot is the same drawing of a 2.1/0.72 um capacitor with its transmission gate. Its eight cell copies use the bitcell's access and pull-down geometry, and its four detector inverters are alike at 1.15 um pitch, with rbl0 to rbl3 entering on equal met2 stubs. The extracted ramp carries 4.28 fF of wire and each unit node 0.95 to 0.98 fF.
+The sense amplifier is as wide as a column, so the eight tile in a row under the array with their sense lines on the sub-block's sense tracks. Its latch NMOS, latch PMOS and isolation pairs are each drawn in two rows as a common centroid with a dummy finger at each row end, its two sense-line loads are mirror images, and la and lb cross over on two met1 lines of equal length. The extracted la and lb carry 6.69 and 6.72 fF of wire. The timer's seven trim units sit in one row of nine slots in the order dummy, 2, 1, 2, 0, 2, 1, 2, dummy (the TRIM bit of each unit), so the units of each bit share one centre, and each slot is the same drawing of a 2.1/0.72 um capacitor with its transmission gate. Its eight cell copies use the bitcell's access and pull-down geometry. Each replica input has one of four identical slices at 1.05 um pitch, a column of the cascode switch, the detector inverter and the hold device that its detector drives, with rbl0 to rbl3 entering on equal met2 stubs and each hit line one straight li column. The extracted hit lines carry 1.011 to 1.015 fF of wire, the ramp 4.86 fF and each unit node 0.95 to 0.98 fF.
 
-The macro's area below is an estimate: `make area` (rqmeasure.area) adds the drawn blocks' bounding boxes to the periphery not yet drawn, which it gives the transistor count of its schematic times the area per transistor of the drawn amplifier and timer (5.18 um2). It allows nothing for the wiring between blocks.
+The macro's area below is an estimate: `make area` (rqmeasure.area) adds the drawn blocks' bounding boxes to the periphery not yet drawn, which it gives the transistor count of its schematic times the area per transistor of the drawn amplifier and timer (5.25 um2). It allows nothing for the wiring between blocks.
 
 | block | instances | transistors each | area each (um2) | area (um2) | from |
 |---|---|---|---|---|---|
 | rq_subblock | 4 | 489 | 1223.7 | 4895 | layout |
-| rq_dff | 15 | 20 | 103.6 | 1554 | estimate |
-| rq_wordline_driver | 36 | 6 | 31.1 | 1119 | estimate |
+| rq_dff | 15 | 20 | 105.0 | 1575 | estimate |
+| rq_wordline_driver | 36 | 6 | 31.5 | 1134 | estimate |
 | rq_sense_amp | 8 | 16 | 120.5 | 964 | layout |
-| rq_write_driver | 8 | 18 | 93.3 | 746 | estimate |
-| rq_block_select | 1 | 136 | 704.6 | 705 | estimate |
-| rq_clock_generator | 1 | 98 | 507.8 | 508 | estimate |
-| rq_output_latch | 8 | 12 | 62.2 | 497 | estimate |
-| rq_predecoder | 1 | 64 | 331.6 | 332 | estimate |
-| rq_sae_timer | 1 | 70 | 325.0 | 325 | layout |
-| rq_nand2_x7 | 4 | 4 | 20.7 | 83 | estimate |
-| drawn blocks | | | | 6184 | layout |
-| periphery not drawn | | | | 5544 | estimate |
-| macro, blocks only | | | | 11728 | estimate |
+| rq_write_driver | 8 | 18 | 94.5 | 756 | estimate |
+| rq_block_select | 1 | 136 | 714.0 | 714 | estimate |
+| rq_clock_generator | 1 | 98 | 514.5 | 515 | estimate |
+| rq_output_latch | 8 | 12 | 63.0 | 504 | estimate |
+| rq_predecoder | 1 | 64 | 336.0 | 336 | estimate |
+| rq_sae_timer | 1 | 70 | 331.0 | 331 | layout |
+| rq_nand2_x7 | 4 | 4 | 21.0 | 84 | estimate |
+| drawn blocks | | | | 6190 | layout |
+| periphery not drawn | | | | 5618 | estimate |
+| macro, blocks only | | | | 11808 | estimate |
 
 Against it stands what a chip designer would otherwise use for 32 words: `make ffarray` takes rtl/rq_ff_array.sv, 32 x 8 enable flip-flops with the macro's pins (CLK, CEN, WEN, A[4:0], D[7:0], Q[7:0]) and a registered read, through the stock OpenROAD flow on sky130hd at the macro's 20 ns cycle (flow/ff_array.sh, build/ff_array, doc/ff_array.csv):
 
 | figure | flip-flop array, stock flow | Raven-Quad |
 |---|---|---|
 | standard-cell area | 12065 um2 (264 flip-flops, 7928 um2 of them) | |
-| die area | 30151 um2 (core 28858 um2, 41.8 % used) | about 11700 um2 of blocks, estimate above |
+| die area | 30151 um2 (core 28858 um2, 41.8 % used) | about 11800 um2 of blocks, estimate above |
 | power | 1128 uW at tt, 1.8 V, 25 C, the flow's default activity (inputs toggling 0.1 a cycle) | 198.9 uW at tt, a write and a read alternating with every bit changing (power row) |
 
 The two power figures do not share an activity, so they compare only in size. The flow's setup slack at tt is 0.86 ns and its route has no DRC or antenna violation.
