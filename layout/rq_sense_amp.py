@@ -29,6 +29,9 @@ INVERTER_N = (0.42, 0.15)
 # fingers of each device; the matched pairs put one finger in each half
 FINGERS = {"ISOLATION": 2, "LATCH_N": 2, "LATCH_P": 2, "TAIL": 2, "PRECHARGE": 3, "LOAD": 2}
 
+# the latch nmos dummies sit on the tail, so they are drawn at minimum length to keep its charge down
+TAIL_DUMMY = 0.15
+
 # rules not in rules.py, in um
 DIFF_SPACE = 0.27
 POLY_TO_DIFF = 0.075
@@ -40,7 +43,7 @@ IMPLANT_SPACE = 0.38
 TAP_WIDTH = 0.38
 LINE = 0.13                     # half of a met1 line that carries mcons and vias
 RAIL = 0.145
-TRACK = 0.1                     # half of an inner met2 track
+TRACK = 0.07                    # half of an inner met2 track
 TRACK_PAD = 0.13                # half of a via pad on an inner track, across it
 PORT = 0.4
 
@@ -84,7 +87,7 @@ class Plan:
         self.drain = snap(self.centre - edge - END)
         self.iso = self.island(ISOLATION[1])
         self.pmos = self.island(LATCH_P[1])
-        self.nmos = self.island(LATCH_N[1])
+        self.nmos = self.island(LATCH_N[1], TAIL_DUMMY)
         require(self.nmos["edge"] >= edge, "the latch nmos pair is too wide for the pitch")
         require(self.pmos["edge"] >= edge, "the latch pmos pair is too wide for the pitch")
         require(self.iso["edge"] >= edge, "the isolation pair is too wide for the pitch")
@@ -131,23 +134,26 @@ class Plan:
         self.ptap = (snap(self.centre - TAP_WIDTH / 2), snap(self.centre + TAP_WIDTH / 2))
         require(self.load_poly[1] + POLY_SPACE <= self.ptap[0], "the load is too wide for the pitch")
 
-        # met2 tracks; the sense tracks are the sub-block's. The inner latch track lands on the shared gate
-        # contact, so the crossing lines stay short and clear of the tail and vdd columns.
+        # met2 tracks; the sense tracks are the sub-block's. The outer latch track carries the crossed node from
+        # the inverter nmos gate to the inverter pmos gate, and the inner one the straight node from above the
+        # crossing to the straight isolation drain, so the two run side by side only between the pmos rows.
+        # The outer track keeps a little more than the minimum space to the sense track.
         self.shared_contact = snap(self.drain - HALF - LI_SPACE - HALF - 0.01)
         require(self.pmos["gate"][0] <= self.shared_contact - HALF - LI_ENCLOSURE, "the latch pmos is too short for its gate contact")
-        self.lb_track = self.shared_contact
-        self.la_track = snap(self.lb_track - 2 * TRACK_PAD - MET2_SPACE)
-        require(self.la_track - TRACK_PAD - MET2_SPACE >= self.sense_track + MET2_LINE, "the latch tracks collide with the sense track")
-        require(self.lb_track + TRACK_PAD + MET2_SPACE <= self.centre - TRACK, "the latch tracks collide with the sae track")
+        self.la_track = self.shared_contact
+        self.lb_track = snap(self.sense_track + MET2_LINE + MET2_SPACE + TRACK_PAD + 0.07)
+        require(self.la_track - self.lb_track >= 2 * TRACK_PAD + MET2_SPACE, "the latch tracks collide")
+        require(self.la_track + TRACK_PAD + MET2_SPACE <= self.centre - TRACK, "the latch tracks collide with the sae track")
         require(self.output_track + TRACK_PAD + MET2_SPACE <= self.sense_track - MET2_LINE, "the output track collides with the sense track")
 
         self.rows()
 
-    def island(self, length):
+    def island(self, length, dummy_length=None):
         """Dummy and device finger left of the drain column."""
+        dummy_length = dummy_length or length
         gate = (snap(self.drain - CONTACT_TO_GATE - length), snap(self.drain - CONTACT_TO_GATE))
         source = snap(gate[0] - CONTACT_TO_GATE)
-        dummy = (snap(source - CONTACT_TO_GATE - length), snap(source - CONTACT_TO_GATE))
+        dummy = (snap(source - CONTACT_TO_GATE - dummy_length), snap(source - CONTACT_TO_GATE))
         outer = snap(dummy[0] - CONTACT_TO_GATE)
         return {"gate": gate, "source": source, "dummy": dummy, "outer": outer, "edge": snap(outer - END),
                 "length": length}
@@ -187,6 +193,9 @@ class Plan:
         self.n2_top = snap(self.n2 + n_width)
         self.n2_contact = snap(self.n2_top + GATE_CONTACT)
         self.n1 = snap(self.n2_contact + reach)
+        self.inv_n_line = middle(self.n2, self.n2_top)
+        require(middle(*self.inv_n_gate) + HALF + POLY_CONTACT_TO_DIFF <= self.nmos["edge"],
+                "the inverter gate contact touches the crossed nmos row")
         self.n1_top = snap(self.n1 + n_width)
         self.tail_bar = snap((self.n2_top + self.n1) / 2)
 
@@ -211,6 +220,17 @@ class Plan:
         self.i1 = snap(self.i2_top + POLY_OVERHANG + POLY_SPACE + POLY_OVERHANG)
         self.i1_top = snap(self.i1 + iso_width)
         self.sense_line = snap(self.i2_top + 0.2)
+
+        # inverter pmos gate contact between the crossed pmos and isolation rows, clear of its source column
+        self.inv_p_contact = snap(self.pmos["outer"] - 2 * HALF - LI_ENCLOSURE - LI_SPACE)
+        self.inv_p_line = snap(self.i2 - P_GATE_CONTACT - 0.07)
+        require(self.inv_p_line - POLY_PAD >= self.p2_top + POLY_TO_DIFF, "the inverter gate contact touches the crossed pmos row")
+        require(self.inv_p_line + LINE + MET1_SPACE <= self.i2_top - LINE, "the inverter gate line collides with the sense crossing")
+        require(self.inv_p_contact - MET1_PAD >= MET1_SPACE / 2, "the inverter gate contact is too close to the edge")
+
+        # the straight latch track starts above the crossing lines
+        self.la_via = snap(self.lb_line + 2 * LINE + MET1_SPACE + 0.02)
+        require(self.la_via + LINE + MET1_SPACE <= self.vdd - RAIL, "the straight latch via collides with the vdd rail")
         require(self.sense_line + HALF + LI_SPACE <= self.i1 + iso_width / 2 - HALF - LI_ENCLOSURE,
                 "the sense-line crossing does not fit between the isolation rows")
 
@@ -331,17 +351,17 @@ def draw_tail(half, plan):
     gate = plan.inv_n_gate
     bottom, top = plan.inv_n
     finger_row(half, bottom, top - bottom, [plan.output_track, plan.inv_n_source],
-               [(gate[0], gate[1], bottom - POLY_OVERHANG, plan.inv_n_contact + POLY_PAD)])
+               [(gate[0], gate[1], bottom - POLY_OVERHANG, plan.inv_n_line + POLY_PAD)])
     row = middle(bottom, top)
     half.column(plan.inv_n_source, plan.vss, row)
     half.mcon(plan.output_track, row)
     half.via(plan.output_track, row)
+
+    # gate up beside the crossed row, on its drain line
     x = middle(*gate)
-    half.gate_contact(x, plan.inv_n_contact)
-    half.cell.li_pad(half.x(x), plan.inv_n_contact)
-    half.mcon(x, plan.inv_n_contact)
-    half.box("met1", x - MET1_PAD, plan.inv_n_contact - LINE, plan.la_track + MET1_PAD, plan.inv_n_contact + LINE)
-    half.via(plan.la_track, plan.inv_n_contact)
+    half.gate_contact(x, plan.inv_n_line)
+    half.cell.li_pad(half.x(x), plan.inv_n_line)
+    half.mcon(x, plan.inv_n_line)
 
 
 def draw_latch_n(half, plan):
@@ -364,12 +384,6 @@ def draw_latch_n(half, plan):
     half.gate_contact(middle(*dummy), plan.tail_bar)
     half.mcon(nmos["source"], plan.tail_bar)
 
-    # straight row drain out to its track
-    row = middle(plan.n1, plan.n1_top)
-    half.mcon(plan.drain, row)
-    half.box("met1", plan.la_track - MET1_PAD, row - LINE, plan.drain + MCON_END, row + LINE)
-    half.via(plan.la_track, row)
-
     # crossed row gate to the straight row drain
     x = snap(gate[1] - HALF - LI_ENCLOSURE)
     half.gate_contact(x, plan.n2_contact)
@@ -378,7 +392,7 @@ def draw_latch_n(half, plan):
     # crossed row drain out to its track
     row = middle(plan.n2, plan.n2_top)
     half.mcon(plan.drain, row)
-    half.box("met1", plan.lb_track - MET1_PAD, row - LINE, plan.drain + MET1_PAD, row + LINE)
+    half.box("met1", middle(*plan.inv_n_gate) - MET1_PAD, row - LINE, plan.drain + MET1_PAD, row + LINE)
     half.via(plan.lb_track, row)
 
 
@@ -411,6 +425,11 @@ def draw_latch_p(half, plan):
 
     # shared gate of the straight rows
     half.gate_contact(plan.shared_contact, plan.cross)
+
+    # straight row drain up to its track, which starts above the crossing
+    half.mcon(plan.drain, plan.la_via)
+    half.box("met1", plan.la_track - MET1_PAD, plan.la_via - LINE, plan.drain + MCON_END, plan.la_via + LINE)
+    half.via(plan.la_track, plan.la_via)
 
     # crossed row drain, up to the crossed isolation drain and out to its track
     row = middle(plan.p2, plan.p2_top)
@@ -448,18 +467,22 @@ def draw_isolation(half, plan):
     half.cell.li_pad(half.x(x), plan.sae)
     half.mcon(x, plan.sae)
 
-    # straight row drain and the inverter gate, out to the track
+    # straight row drain out to the track
     half.mcon(plan.drain, high)
-    inverter = middle(*plan.inv_p_gate)
-    half.box("met1", inverter - MET1_PAD, high - LINE, plan.drain + MET1_PAD, high + LINE)
+    half.box("met1", plan.la_track - MET1_PAD, high - LINE, plan.drain + MET1_PAD, high + LINE)
     half.via(plan.la_track, high)
 
-    # output inverter pmos, in the crossed row
+    # output inverter pmos in the crossed row, its gate contact below the row on the outer track
+    gate = plan.inv_p_gate
+    contact = plan.inv_p_contact
     finger_row(half, plan.i2, width, [plan.output_track, plan.pmos["outer"]],
-               [(plan.inv_p_gate[0], plan.inv_p_gate[1], plan.i2 - POLY_OVERHANG, high + POLY_PAD)])
-    half.gate_contact(inverter, high)
-    half.cell.li_pad(half.x(inverter), high)
-    half.mcon(inverter, high)
+               [(gate[0], gate[1], plan.inv_p_line - POLY_PAD, plan.i2_top + POLY_OVERHANG)])
+    half.box("poly", contact - HALF - LI_ENCLOSURE, plan.inv_p_line - POLY_PAD, gate[1], plan.inv_p_line + POLY_PAD)
+    half.gate_contact(contact, plan.inv_p_line)
+    half.cell.li_pad(half.x(contact), plan.inv_p_line)
+    half.mcon(contact, plan.inv_p_line)
+    half.box("met1", contact - MET1_PAD, plan.inv_p_line - LINE, plan.lb_track + MET1_PAD, plan.inv_p_line + LINE)
+    half.via(plan.lb_track, plan.inv_p_line)
     half.mcon(plan.output_track, low)
     half.via(plan.output_track, low)
 
@@ -507,10 +530,8 @@ def draw_half(cell, plan, right):
     draw_precharge(half, plan)
 
     # met2 tracks
-    half.box("met2", plan.la_track - TRACK, plan.inv_n_contact, plan.la_track + TRACK,
-             middle(plan.i1, plan.i1_top))
-    half.box("met2", plan.lb_track - TRACK, middle(plan.n2, plan.n2_top), plan.lb_track + TRACK,
-             middle(plan.p2, plan.p2_top))
+    half.box("met2", plan.la_track - TRACK, plan.la_via, plan.la_track + TRACK, middle(plan.i1, plan.i1_top))
+    half.box("met2", plan.lb_track - TRACK, plan.inv_n_line, plan.lb_track + TRACK, plan.inv_p_line)
     half.box("met2", plan.output_track - TRACK, 0, plan.output_track + TRACK, middle(plan.i2, plan.i2_top))
     half.box("met2", plan.sense_track - MET2_LINE, middle(*plan.load_gates[0]), plan.sense_track + MET2_LINE,
              plan.height)
@@ -530,6 +551,13 @@ def draw_crossing(cell, plan):
         cell.mcon(x, y, pad=False)
     track_via(cell, plan.lb_track, plan.lb_line)
     track_via(cell, width - plan.lb_track, plan.la_line)
+
+    # la_line passes over the top of the right tail column, which couples la to the tail more than lb. The
+    # left column is raised under lb_line to even the two out; its height is set from the extracted netlist.
+    source = plan.nmos["source"]
+    top = contact_centres(plan.n1, LATCH_N[0] / FINGERS["LATCH_N"])[-1] + HALF + LI_ENCLOSURE
+    overlap = top - (plan.la_line - LINE)
+    cell.box("li", source - HALF, top - 0.01, source + HALF, snap(plan.lb_line - LINE + overlap + 0.06))
 
 
 def draw_sense_crossing(cell, plan):
@@ -608,7 +636,7 @@ def draw_labels(cell, plan):
     width, height = plan.width, plan.height
     for name, x in (("sbl", plan.sense_track), ("sblb", width - plan.sense_track)):
         cell.label("met2", name, x - MET2_LINE, height - PORT, x + MET2_LINE, height)
-    for name, x in (("rst", plan.output_track), ("set", width - plan.output_track)):
+    for name, x in (("set", plan.output_track), ("rst", width - plan.output_track)):
         cell.label("met2", name, x - TRACK, 0, x + TRACK, PORT)
     for name, y in (("vss", plan.vss), ("vdd", plan.vdd), ("sae", plan.sae), ("spre_b", plan.spre_b)):
         cell.label("met1", name, 0.1, y - RAIL, 0.4, y + RAIL)
