@@ -522,7 +522,7 @@ Most failures of layout/rq_sae_timer.py came from pieces of one layer that came 
 Power above the limit with the drawn amplifier and timer in the macro
 ---------------------------------------------------------------------
 
-Alone, both drawn blocks meet their rows extracted. The amplifier's offset under 30 fixed-seed samples at tt is +1.4 mV mean and 7.43 mV sigma (-20.9 to +23.7 mV at three sigma, against -1.0 and 6.67 mV on the schematic, build/signoff/rq_sense_amp). The timer's steps stay even (trim_dnl 0.031 to 0.060 at the five corners, build/timer_drawn), but its wiring makes every code later: code 0 fires 429.6 ps after the replica edge at tt against 386.9 ps on the schematic, and the step is 78.4 against 76.8 ps (timerrun, build/timer_drawn and build/timer_schematic, the layout of attempt 5 below).
+Alone, both drawn blocks meet their rows extracted. The amplifier's offset under 30 fixed-seed samples at tt is +0.02 mV mean and 7.30 mV sigma (-21.9 to +21.9 mV at three sigma, against -1.0 and 6.67 mV on the schematic, build/signoff/rq_sense_amp, the layout of attempt 6 below); the first layout gave +1.4 and 7.43 mV. The timer's steps stay even (trim_dnl 0.031 to 0.060 at the five corners, build/timer_drawn), but its wiring makes every code later: code 0 fires 429.6 ps after the replica edge at tt against 386.9 ps on the schematic, and the step is 78.4 against 76.8 ps (timerrun, build/timer_drawn and build/timer_schematic, the layout of attempt 5 below).
 
 With both blocks given their layout keys in a working copy of the macro's configuration, two rows that hold on the schematic blocks move:
 
@@ -554,10 +554,13 @@ The macro's configuration therefore still simulates the amplifier and the timer 
    * - 5
      - timer: one slice for each replica input (cascode switch, detector and its hold device in one column at 1.05 um pitch), each hit line one straight li column
      - hit lines 3.73 to 4.61 fF down to 1.011 to 1.015 fF, the detector within 1.3 ps of the schematic, r0 3.40 fF, but the ramp 4.86 fF; code 0 at 429.6 ps and the step 78.4 ps at tt (timerrun, build/timer_drawn); kept
+   * - 6
+     - amplifier: each output inverter beside the latch node it reads, so the latch tracks run short and side by side for 1.3 um in place of 4.4 um, minimum-width inner tracks, latch NMOS dummies at 0.15 um length (gate, source and drain on tail), tail coupling of la and lb balanced
+     - la and lb 6.69 to 6.00 fF of wire, la to lb 2.51 to 1.86 fF; 90.1 fC a read, SAE to Q 762 ps (sarun, build/runs/drawn_sarun_ext2); offset 1.1 mV without mismatch; kept. The dummies at the pair's 0.6 um length would give about 93 fC
 
 The rest of the timer's delay is in the ramp and the threshold stage. Deleting wire from the extracted netlist one net at a time put 29 ps of code 0 in the ramp's wire (about 7 ps a fF) and 14.5 ps in thr's 2.2 fF, the met2 riser to the NAND, with almost nothing in r0. Shortening both means placing the threshold inverter and the NAND at the ramp's end.
 
 Sense-enable delay that depends on the replica input
 ----------------------------------------------------
 
-With the edge on each replica input in turn, the timer fires code 0 at 429.6, 415.9, 398.8 and 382.5 ps at tt for rbl0 to rbl3 (timerrun, build/timer_drawn, extracted), and 386.9 to 343.0 ps on its schematic (build/timer_schematic), so the spread is the schematic's own. Over the corners it is 26.9 (sf) to 104.5 ps (fs) extracted and 23.5 to 98.2 ps on the schematic, up to a whole trim step at fs. The cause is the series hold stack: when the detector of an upper device fires, the devices below it stay on, and their internal nodes discharge with r0, while the detector of the device next to r0 cuts r0 off at once. The bench's rbl0 is the slowest input. Sub-block 0 is therefore read with the latest sense enable and sub-block 3 with the earliest, and the pattern bench, which reads every sub-block, takes its smallest split from the latter. The four inputs can only be made alike in the schematic (a hold that releases r0 from any input in the same way, for instance a parallel stage driven by one NOR of the hits), which changes the timer's delay and the trim, so signoff/pending lists it as timer_input_spread.
+With the edge on each replica input in turn, the timer fires code 0 at 429.6, 415.9, 398.8 and 382.5 ps at tt for rbl0 to rbl3 (timerrun, build/timer_drawn, extracted), and 386.9 to 343.0 ps on its schematic (build/timer_schematic), so the spread is the schematic's own. Over the corners it is 26.9 (sf) to 104.5 ps (fs) extracted and 23.5 to 98.2 ps on the schematic, up to a whole trim step at fs. The cause is the series hold stack: when the detector of an upper device fires, the devices below it stay on, and their internal nodes discharge with r0, while the detector of the device next to r0 cuts r0 off at once. The bench's rbl0 is the slowest input. Sub-block 0 is therefore read with the latest sense enable and sub-block 3 with the earliest. The pattern bench reads every sub-block, so its smallest split is taken over all four inputs. The four inputs can only be made alike in the schematic (a hold that releases r0 from any input in the same way, for instance a parallel stage driven by one NOR of the hits), which changes the timer's delay and the trim, so signoff/pending lists it as timer_input_spread.
