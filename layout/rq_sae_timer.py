@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Draw the rq_sae_timer leaf cell of Raven-Quad on sky130A and write it as GDS."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -9,9 +8,10 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
+import rules  # noqa: E402
 from rules import (  # noqa: E402
     CONTACT, CONTACT_PITCH, DIFF_ENCLOSURE, DIFF_OVERHANG, Drawing, GATE_GAP, GRID, HALF, IMPLANT_ENCLOSURE,
-    LI_ENCLOSURE, LI_SPACE, LayoutError, MET1_PAD, MIN_LENGTH, MIN_WIDTH, NWELL_ENCLOSURE, NWELL_TO_NDIFF,
+    LI_ENCLOSURE, LI_SPACE, MET1_PAD, MIN_LENGTH, MIN_WIDTH, NWELL_ENCLOSURE, NWELL_TO_NDIFF,
     POLY_OVERHANG, POLY_SPACE, TAP_HALF, nm, on_grid, require, snap)
 from rq_subblock import ACCESS as BITCELL_ACCESS, PULL_DOWN as BITCELL_PULL_DOWN  # noqa: E402
 
@@ -890,23 +890,7 @@ def draw_top(layout, plan):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", nargs="?", default=str(ROOT / "build/gds/rq_sae_timer.gds"))
-    args = parser.parse_args()
-    try:
-        check_sizes()
-        plan = Plan()
-        layout = db.Layout()
-        layout.dbu = 0.001
-        top = draw_top(layout, plan)
-    except LayoutError as problem:
-        sys.exit(f"rq_sae_timer.py: {problem}; nothing written")
-
-    output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
-    bbox = top.cell.dbbox()
-    print(f"{output}: {bbox.width():.3f} x {bbox.height():.3f} um, {bbox.width() * bbox.height():.1f} um2")
+    rules.run("rq_sae_timer", __doc__, check_sizes, lambda layout: draw_top(layout, Plan()))
 
 
 if __name__ == "__main__":

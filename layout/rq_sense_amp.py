@@ -1,19 +1,17 @@
 #!/usr/bin/env python3
 """Draw the rq_sense_amp analog cell of Raven-Quad on sky130A and write it as GDS."""
 
-import argparse
 import sys
 from pathlib import Path
-
-import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 import rq_subblock  # noqa: E402
+import rules  # noqa: E402
 from rules import (  # noqa: E402
     CONTACT, CONTACT_PITCH, DIFF_ENCLOSURE, GATE_GAP, GRID, HALF, IMPLANT_ENCLOSURE, LI_ENCLOSURE, LI_SPACE,
     MET1_PAD, MET1_SPACE, MET2_LINE, MET2_SPACE, MIN_LENGTH, MIN_WIDTH, NWELL_ENCLOSURE, NWELL_TO_NDIFF,
-    POLY_OVERHANG, POLY_SPACE, TAP_HALF, Drawing, LayoutError, on_grid, require, snap)
+    POLY_OVERHANG, POLY_SPACE, TAP_HALF, Drawing, on_grid, require, snap)
 
 # device sizes (width, length), checked against cells/rq_sense_amp.spice by lvs
 ISOLATION = (0.84, 0.15)
@@ -654,23 +652,7 @@ def draw(layout, plan):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", nargs="?", default=str(ROOT / "build/gds/rq_sense_amp.gds"))
-    args = parser.parse_args()
-    try:
-        check_sizes()
-        plan = Plan()
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cell = draw(layout, plan)
-    except LayoutError as problem:
-        sys.exit(f"rq_sense_amp.py: {problem}; nothing written")
-
-    output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
-    bbox = cell.cell.dbbox()
-    print(f"{output}: {bbox.width():.3f} x {bbox.height():.3f} um, {bbox.width() * bbox.height():.1f} um2")
+    rules.run("rq_sense_amp", __doc__, check_sizes, lambda layout: draw(layout, Plan()))
 
 
 if __name__ == "__main__":

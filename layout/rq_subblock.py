@@ -1,20 +1,18 @@
 #!/usr/bin/env python3
 """Draw the rq_subblock hard macro of Raven-Quad on sky130A and write it as GDS."""
 
-import argparse
 import sys
 from pathlib import Path
-
-import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "cells"))
 sys.path.insert(0, str(ROOT / "layout"))
 import gen_subblock as sizes  # noqa: E402
+import rules  # noqa: E402
 from rules import (  # noqa: E402
     DIFF_ENCLOSURE, DIFF_OVERHANG, GATE_GAP, GRID, HALF, IMPLANT_ENCLOSURE, LI_ENCLOSURE, LI_PAD,
     MET1_PAD, MET2_LINE, MIN_LENGTH, MIN_WIDTH, NWELL_ENCLOSURE, NWELL_TO_NDIFF, POLY_OVERHANG,
-    POLY_SPACE, TAP_HALF, Drawing, LayoutError, require, snap,
+    POLY_SPACE, TAP_HALF, Drawing, require, snap,
 )
 
 # drawn bitcell, checked against cells/rq_bitcell.spice by lvs
@@ -523,23 +521,7 @@ def draw_top(layout, plan):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", nargs="?", default=str(ROOT / "build/gds/rq_subblock.gds"))
-    args = parser.parse_args()
-    try:
-        check_sizes()
-        plan = Plan()
-        layout = db.Layout()
-        layout.dbu = 0.001
-        top = draw_top(layout, plan)
-    except LayoutError as problem:
-        sys.exit(f"rq_subblock.py: {problem}; nothing written")
-
-    output = Path(args.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
-    bbox = top.cell.dbbox()
-    print(f"{output}: {bbox.width():.3f} x {bbox.height():.3f} um, {bbox.width() * bbox.height():.1f} um2")
+    rules.run("rq_subblock", __doc__, check_sizes, lambda layout: draw_top(layout, Plan()))
 
 
 if __name__ == "__main__":

@@ -112,3 +112,28 @@ class Drawing:
         self.box(f"{metal}_pin", x1, y1, x2, y2)
         where = db.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2))
         self.cell.shapes(self.layer(f"{metal}_label")).insert(db.Text(text, where))
+
+
+def run(name, description, check, draw):
+    """Command line of a drawing script: check the sizes, draw, and write the GDS only when nothing failed."""
+    import argparse
+    import sys
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parent.parent
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("output", nargs="?", default=str(root / f"build/gds/{name}.gds"))
+    args = parser.parse_args()
+    try:
+        check()
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top = draw(layout)
+    except LayoutError as problem:
+        sys.exit(f"{name}.py: {problem}; nothing written")
+
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    box = top.cell.dbbox()
+    print(f"{output}: {box.width():.3f} x {box.height():.3f} um, {box.width() * box.height():.1f} um2")
