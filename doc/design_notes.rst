@@ -558,6 +558,8 @@ The macro's configuration therefore still simulates the amplifier and the timer 
      - amplifier: each output inverter beside the latch node it reads, so the latch tracks run short and side by side for 1.3 um in place of 4.4 um, minimum-width inner tracks, latch NMOS dummies at 0.15 um length (gate, source and drain on tail), tail coupling of la and lb balanced
      - la and lb 6.69 to 6.00 fF of wire, la to lb 2.51 to 1.86 fF; 90.1 fC a read, SAE to Q 762 ps (sarun, build/runs/drawn_sarun_ext2); offset 1.1 mV without mismatch; kept. The dummies at the pair's 0.6 um length would give about 93 fC
 
+With the layouts of attempts 5 and 6 both blocks extracted give 216.04 uW (make powerblocks at tt, build/runs/drawn_pb_final: amplifiers 21.02 uA, timer 15.78 uA), still 16 uW above the limit, and the wire-load estimates of attempt 3 would take about 1.7 uW more off. The rest must come out of the circuits: the amplifier's latch nodes and tail, and the periphery blocks that the power section of the README lists above their budgets.
+
 The rest of the timer's delay is in the ramp and the threshold stage. Deleting wire from the extracted netlist one net at a time put 29 ps of code 0 in the ramp's wire (about 7 ps a fF) and 14.5 ps in thr's 2.2 fF, the met2 riser to the NAND, with almost nothing in r0. Shortening both means placing the threshold inverter and the NAND at the ramp's end.
 
 Sense-enable delay that depends on the replica input
