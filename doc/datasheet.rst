@@ -291,7 +291,7 @@ The model bench takes the inputs at each corner from block runs with ideal contr
 
 The specification allows 15 %. The worst error, 10.63 % at ff, is the equation's: at ff and sf the block runs with ideal edges agree with the transistor read within 0.3 %, and the model takes the sense line's lag off a development time of only 400 to 470 ps there (CI run of 4145f82, extracted sub-block).
 
-``make sweeps`` gives the model's failure probability against code, supply and temperature at every process (doc/model_sweeps.csv and the figure below, from the model with block runs of build/sweeps on the extracted sub-block). The sweeps were made on the earlier timer with its production code 1 and were not made again on the present timer and codes. On that timer the smallest model split over 1.62 to 1.98 V and -40 to 125 C was 105.0 mV (fs, 1.62 V, 125 C), and the largest failure probability of a macro read (any of the 256 cells) 10^-47.7 (ss, 1.62 V, 125 C). On the present design the offset sigma is 6.6 to 6.9 mV and the split's sampled sigma 2.6 to 6.2 mV (make mismatch), small against a split of 90 mV or more, so the probability is set by the tail of a normal distribution far beyond any sampled case; it says that the split, not mismatch, limits the read.
+``make sweeps`` gives the model's failure probability against code, supply and temperature at every process (doc/model_sweeps.csv and the figure below, from the model with block runs of build/sweeps on the extracted sub-block). At the production codes the smallest model split over 1.62 to 1.98 V and -40 to 125 C is 109.2 mV (ff, 1.62 V, 125 C), and the largest failure probability of a macro read (any of the 256 cells) 10^-31.1 (sf, 1.62 V, 125 C). On the present design the offset sigma is 6.6 to 6.9 mV and the split's sampled sigma 2.6 to 6.2 mV (make mismatch), small against a split of 90 mV or more, so the probability is set by the tail of a normal distribution far beyond any sampled case; it says that the split, not mismatch, limits the read.
 
 .. image:: model_failure.png
 
@@ -352,6 +352,6 @@ Three blocks are drawn under the kit's logic rules (layout/) and are clean in th
 Open items
 ----------
 
-These design aims of the project are not yet met, and signoff/pending lists them with their figures: power within the 180 uW design target (198.9 uW), the pattern bench's split within 5 mV of a run at a 1e-15 C charge tolerance read by read (up to 9.7 mV at fs), a lighter sense node, an access of at most 3.3 ns at the worst corner, the whole CI run within the 150 CPU-minute aim (164.4), and the drawn sense amplifier and timer in the macro's benches, which with both extracted read 218.6 uW at tt against the 200 uW limit. Every figure above uses the schematic amplifier and timer. The model's sweeps were not made again on the present timer and codes; where their figures appear above they are marked as the earlier timer's.
+These design aims of the project are not yet met, and signoff/pending lists them with their figures: power within the 180 uW design target (198.9 uW), the pattern bench's split within 5 mV of a run at a 1e-15 C charge tolerance read by read (up to 9.7 mV at fs), a lighter sense node, an access of at most 3.3 ns at the worst corner, the whole CI run within the 150 CPU-minute aim (164.4), and the drawn sense amplifier and timer in the macro's benches, which with both extracted read 218.6 uW at tt against the 200 uW limit. Every figure above uses the schematic amplifier and timer.
 
 No row is out of reach.

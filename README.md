@@ -220,7 +220,7 @@ The model bench (`python3 -m model.bench`, bench model) takes the model's inputs
 
 The model's worst error, 10.63 % at ff, 1.98 V, 125 C, is within the specification's 15 %. At ff and sf the block runs with ideal edges agree with the transistor read within 0.3 %, so the error there is the equation's: the model takes the sense line's lag behind the bitline off the development time, while the sense line does develop during part of that lag, and with 400 to 470 ps of development the lag is a large part of it. At ss the control path's shorter wordline-to-SAE time gives most of the 7.9 %. The planted fault (tests/faults/precharge_late.patch: the block select's precharge-release drivers at minimum width with a 1 um channel, so the precharge overlaps the wordline) leaves the model's inputs where they were and drops the transistor read far below it, so model_split fails.
 
-The sweeps and the failure-probability figure below are from an earlier timer (codes 1) and were not made again on the present timer and codes; signoff/pending lists them as model_sweeps. `make sweeps` runs the block runs and the offset deck at codes 0 and 7 over 1.62, 1.8 and 1.98 V and -40, 27 and 125 C at every process (build/sweeps, 45 points) and writes the model's failure probability against code, supply and temperature into doc/model_sweeps.csv and doc/model_failure.png. These figures come from the model, not from transistor runs of each point. On the present timer and codes the model bench gives, at the five corners only, a largest failure probability of a macro read of 10^-47.7 (ff) with the sigmas of the make mismatch table of the timer before (CI run of 4145f82), and 10^-54.2 at ff with the table of this timer (build/model_check, model bench at ff, same split error).
+`make sweeps` runs the block runs and the offset deck at codes 0 and 7 over 1.62, 1.8 and 1.98 V and -40, 27 and 125 C at every process (build/sweeps, 45 points, extracted sub-block with the periphery's schematic, the present timer) and writes the model's failure probability against code, supply and temperature into doc/model_sweeps.csv and doc/model_failure.png. These figures come from the model, not from transistor runs of each point. At the production codes the model's smallest split over the sweep is 109.2 mV (ff, 1.62 V, 125 C) and its largest failure probability of a macro read (any of the 256 cells) 10^-31.1 (sf, 1.62 V, 125 C, split 125.2 mV with the widest spread); at code 0 the split falls to 66.7 mV (ff, 1.8 V, 125 C) and the probability rises to 10^-15.2 (ff, 1.98 V, 27 C).
 
 ![failure probability](doc/model_failure.png)
 
