@@ -522,7 +522,7 @@ Most failures of layout/rq_sae_timer.py came from pieces of one layer that came 
 Power above the limit with the drawn amplifier and timer in the macro
 ---------------------------------------------------------------------
 
-Alone, both drawn blocks meet their rows extracted. The amplifier's offset under 30 fixed-seed samples at tt is +0.02 mV mean and 7.30 mV sigma (-21.9 to +21.9 mV at three sigma, against -1.0 and 6.67 mV on the schematic, build/signoff/rq_sense_amp, the layout of attempt 6 below); the first layout gave +1.4 and 7.43 mV. The timer's steps stay even (trim_dnl 0.031 to 0.060 at the five corners, build/timer_drawn), but its wiring makes every code later: code 0 fires 429.6 ps after the replica edge at tt against 386.9 ps on the schematic, and the step is 78.4 against 76.8 ps (timerrun, build/timer_drawn and build/timer_schematic, the layout of attempt 5 below).
+Alone, both drawn blocks meet their rows extracted. The amplifier's offset under 30 fixed-seed samples at tt is +0.02 mV mean and 7.30 mV sigma (-21.9 to +21.9 mV at three sigma, against -1.0 and 6.67 mV on the schematic, build/signoff/rq_sense_amp, the layout of attempt 6 below); the first layout gave +1.4 and 7.43 mV. The timer's steps stay even (trim_dnl 0.035 to 0.057 at the five corners, build/timer_drawn and the clean-clone CI run of 9b3b874), but its wiring makes every code later: code 0 fires 429.6 ps after the replica edge at tt against 386.9 ps on the schematic, and the step is 78.4 against 76.8 ps (timerrun, build/timer_drawn and build/timer_schematic, the layout of attempt 5 below).
 
 With both blocks given their layout keys in a working copy of the macro's configuration, two rows that hold on the schematic blocks move:
 

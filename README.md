@@ -36,7 +36,7 @@ Raven-Quad is a synchronous single-port SRAM hard macro of 32 words by 8 bits on
 
 Every figure below names the run that made it. "Extracted" means that the sub-block is simulated from the netlist extracted from its drawn layout, with the periphery on its schematic. The limits are the specification's.
 
-The table comes from `signoff run signoff/raven_quad.toml` and `signoff run signoff/rq_subblock.toml` inside `.ci/run` on a clean clone of commit 4145f82, at the five corners of the locked limits (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.98 V -40 C, fs 1.62 V 125 C), with the extracted sub-block, the periphery on its schematic and the production codes of trim/codes.spice (code 3 at tt, ss, ff and sf, code 4 at fs). "Worst" is the worst corner. Both configurations end SIGNOFF PASS: every row of the specification is met at every corner, the faults fail their rows, and the drawn sub-block is clean in DRC and matches in LVS. Only a last line of SIGNOFF PASS from `signoff run` is signed off; signoff/pending still lists the project's own design aims that are not met, which are not rows of the specification.
+The table comes from `signoff run signoff/raven_quad.toml` and `signoff run signoff/rq_subblock.toml` inside `.ci/run` on a clean clone of commit 4145f82, at the five corners of the locked limits (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V 125 C, sf 1.98 V -40 C, fs 1.62 V 125 C), with the extracted sub-block, the periphery on its schematic and the production codes of trim/codes.spice (code 3 at tt, ss, ff and sf, code 4 at fs). "Worst" is the worst corner. Both configurations end SIGNOFF PASS: every row of the specification is met at every corner, the faults fail their rows, and the drawn sub-block is clean in DRC and matches in LVS. The clean-clone CI run of 9b3b874, which adds the configurations of the drawn sense amplifier and timer below, gave the macro's and the sub-block's rows the same figures, and all four configurations ended SIGNOFF PASS. Only a last line of SIGNOFF PASS from `signoff run` is signed off; signoff/pending still lists the project's own design aims that are not met, which are not rows of the specification.
 
 | row | limit | tt | ss | ff | sf | fs | worst | status |
 |---|---|---|---|---|---|---|---|---|
@@ -75,12 +75,12 @@ The project's own rows, from the same run:
 | race_margin: register settling against the edge that takes it (race) | at least 60 ps | 101.8 (tt), 129.7 (ss), 91.9 (ff), 96.7 (sf), 110.8 ps (fs) | the real registers, clock generator, block select and drivers |
 | race_margin_fast_cold (race) | at least 60 ps | 75.7 ps | ff, 1.98 V, -40 C |
 
-The drawn sense amplifier and timer are judged alone, extracted, in signoff/rq_sense_amp.toml and signoff/rq_sae_timer.toml (run of RUNREF):
+The drawn sense amplifier and timer are judged alone, extracted, in signoff/rq_sense_amp.toml and signoff/rq_sae_timer.toml (clean-clone CI run of 9b3b874):
 
 | row | limit | tt | ss | ff | sf | fs | status |
 |---|---|---|---|---|---|---|---|
 | sa_offset_drawn: offset of the extracted amplifier with its read mux and load, 30 fixed seeds, mean minus and plus three sigma (offset) | within -36 and 36 mV | -21.9 / +21.9 | | | | | met |
-| trim_dnl: largest distance of a step between adjacent codes 0 to 7 from the mean step, extracted timer alone (timerrun) | at most 0.5 mean step | 0.060 | 0.031 | 0.053 | 0.044 | 0.046 | met |
+| trim_dnl: largest distance of a step between adjacent codes 0 to 7 from the mean step, extracted timer alone (timerrun) | at most 0.5 mean step | 0.057 | 0.035 | 0.049 | 0.049 | 0.047 | met |
 
 The amplifier's offset has a mean of +0.02 mV and a sigma of 7.30 mV extracted, against -1.0 and 6.67 mV on its schematic, and 1.1 mV without mismatch. A planted layout fault, la's met2 track drawn 10.95 um on past its inverter (tests/faults/sense_amp_long_latch_track.patch, still clean in DRC and LVS), fails sa_offset_drawn. The macro's configuration does not yet simulate these two blocks extracted: with both given their layout keys the power bench reads 218.6 uW at tt against the 200 uW limit, and the timer's wiring adds 70 ps from the wordline to SAE at code 0 (design notes). signoff/pending lists the drawn blocks in the macro as not built.
 
@@ -347,7 +347,7 @@ The two power figures do not share an activity, so they compare only in size. Th
 
 Each macro bench holds one macro in one ngspice run of about 2.6 GB, and a slice bench (one sub-block with the whole periphery) about 1.5 GB. The gate cells hold fixed sizes, because ngspice keeps all 37 model bins of a kit device whose width is a parameter: with parametrised gates a macro run spent 59 to 66 s expanding its netlist and 30 s parsing it, now 13 and 3 s (design notes). Every run sets ngspice's device bypass, which skips a device whose terminals have not moved, and cut the device evaluation of a pattern run by 29 % with the same time points. `make test` runs `signoff run` on the macro's configuration with SIGNOFF_JOBS runs at once, one a core and as many as fit in the free memory at 2.8 GB a run with 1.5 GB kept for the drawn sub-block's configuration, which runs beside it with one job; on a two-core machine with 24 GB that is two, on this eight-core machine seven.
 
-`.ci/run` on a clean clone of 4145f82 with an empty HOME ended with exit 0 and SIGNOFF PASS on both configurations in 164.4 CPU minutes (162.8 user and 1.6 system, the shell's `times` over every process it started) and 58.8 minutes on this machine (eight cores, 23.5 GB), within the project's budget of 200 CPU minutes but not its 150 aim. Other runs of the project shared the machine at a lower priority, so the Makefile found memory for three macro runs at once, and the wall time is longer than the machine alone would give; the CPU minutes are the run's own. A second clean-clone run, of d09a5c7 (the same circuits and benches, with the documents, the pending list, doc/mismatch.csv and the compare command of rqmeasure.pattern as they now stand), on the otherwise idle machine with seven macro runs at once, ended with exit 0 and SIGNOFF PASS on both configurations in 164.5 CPU minutes (162.8 user and 1.7 system) and 29.4 minutes, with the same figures row for row. The earlier records of the same kind are 182.7 (9bb02d8, the design review's run), 183.8 (ed921d5) and 208.4 CPU minutes (1855f91), with the machine's speed moving the same benches by about 12 %. The minutes of each bench below are the times from each run's start to its last output in the run folders of the 4145f82 run, one thread a run, so they include a little waiting.
+`.ci/run` on a clean clone of 4145f82 with an empty HOME ended with exit 0 and SIGNOFF PASS on both configurations in 164.4 CPU minutes (162.8 user and 1.6 system, the shell's `times` over every process it started) and 58.8 minutes on this machine (eight cores, 23.5 GB), within the project's budget of 200 CPU minutes but not its 150 aim. Other runs of the project shared the machine at a lower priority, so the Makefile found memory for three macro runs at once, and the wall time is longer than the machine alone would give; the CPU minutes are the run's own. A second clean-clone run, of d09a5c7 (the same circuits and benches, with the documents, the pending list, doc/mismatch.csv and the compare command of rqmeasure.pattern as they now stand), on the otherwise idle machine with seven macro runs at once, ended with exit 0 and SIGNOFF PASS on both configurations in 164.5 CPU minutes (162.8 user and 1.7 system) and 29.4 minutes, with the same figures row for row. The latest clean-clone run, of 9b3b874 on the otherwise idle machine, adds the configurations of the drawn sense amplifier and timer (beside the macro with one job each) and ended with exit 0 and SIGNOFF PASS on all four configurations in 180.0 CPU minutes (177.4 user and 2.5 system) and 31.1 minutes; the amplifier's offset row and its fault, 30 samples each, took 5.5 minutes each on their one job, and the timer's configuration 1.5 minutes. The earlier records of the same kind are 182.7 (9bb02d8, the design review's run), 183.8 (ed921d5) and 208.4 CPU minutes (1855f91), with the machine's speed moving the same benches by about 12 %. The minutes of each bench below are the times from each run's start to its last output in the run folders of the 4145f82 run, one thread a run, so they include a little waiting.
 
 On a machine with two cores and 24 GB the Makefile starts two macro runs at once beside the sub-block's configuration, so the same run would take about 85 to 95 minutes there: half the CPU minutes of the two runs, and the faults' short runs at the end. That is an estimate from these runs, not a run on two cores.
 
@@ -367,7 +367,8 @@ On a machine with two cores and 24 GB the Makefile starts two macro runs at once
 | flow (OpenROAD on rq_bist) | 1 | 1.3 |
 | leakage | 1 | 0.7 |
 | snm, logic, reset, the three faults, DRC, LVS and extraction | | about 4 |
-| all, from the shell's `times` | | 164.4 CPU minutes |
+| the drawn amplifier's and timer's configurations (run of 9b3b874): offset and its fault, 30 samples each, timerrun at five corners, DRC, LVS and extraction | 65 | about 13 |
+| all, from the shell's `times` | | 164.4 CPU minutes (4145f82), 180.0 with the drawn amplifier and timer (9b3b874) |
 
 The pattern bench is two thirds of the run. Its cost is set by the accuracy that its split needs: every setting of ngspice's error control that thins its points moves the sense-enable edge by 100 to 300 ps (design notes), so the pattern runs keep the default error control and only the largest step and the Newton tolerances were eased.
 
