@@ -8,7 +8,8 @@ CORNERS := tt ss ff sf fs
 CORES := $(shell nproc)
 JOBS ?= $(CORES)
 # runs at once for the macro's configuration: one a core, as many as fit in the free memory at
-# about 2.8 GB a macro run, with 1.5 GB kept for the drawn sub-block's configuration beside it
+# about 2.8 GB a macro run, with 1.5 GB kept for the drawn blocks' configurations beside it (the sub-block's slice
+# runs take about 1.5 GB, the amplifier's and the timer's little)
 MEMORY_MB := $(shell awk '/^MemAvailable:/ {print int($$2 / 1024)}' /proc/meminfo)
 ifndef SIGNOFF_JOBS
 SIGNOFF_JOBS := $(shell jobs=$$(( ($(or $(MEMORY_MB),0) - 1500) / 2800 )); \
