@@ -529,7 +529,7 @@ With both blocks given their layout keys in a working copy of the macro's config
 - Power. The power bench reads 218.6 uW at tt against the 200 uW limit (build/runs/drawn_power_both), and 202.7 uW with the timer alone extracted (build/runs/drawn_power_timer). make powerblocks (build/runs/drawn_pb_both) puts the rise in the amplifiers, 15.07 to 22.03 uA for the eight, in the timer, 13.27 to 16.21 uA, and 0.9 uA in the clock generator, whose sense-line precharge line now carries the amplifiers' drawn gates and wires.
 - Trim centring. readrun at tt gives 643.8 ps from the wordline to SAE at code 0 and a split of 113.3 mV, against 574.2 ps and 95.3 mV with the timer's schematic (build/runs/drawn_readrun_timer and drawn_readrun_base). The stage bench (build/runs/drawn_stages_ext) puts 20 ps of it in the detector, whose four hit lines run side by side down one met2 channel to the hold stack and the cascodes, 33 ps in the ramp, 5 ps in the ramp's start and 9 ps in the threshold stage and driver. Code 0 then reads near or above the 100 mV point of the trim rule, whose centring needs code 0 below it at every process.
 
-With both blocks extracted (the layouts of attempts 5 and 6 below), readrun at 1.8 V, 27 C reads 91.5 (ff) to 103.5 mV (sf) at code 0 and 184.0 (fs) to 218.3 mV (sf) at code 6, with a mean step of 15.1 (fs) to 19.0 mV (sf) (build/runs/drawn_readrun_all), against 87.3 to 97.3 mV, 189.5 to 221.4 mV and 16.6 to 20.7 mV with both on their schematics (make tracking). The timer's later sense enable is partly offset by a heavier sense node: the drawn amplifier adds its sense-line wire (8.3 fF a line) and the diffusion of its precharge, equaliser, isolation devices and their dummies, so readrun's sense node is 179 to 188 fF in place of about 158 fF. Code 0 then reads above the 100 mV point at ss and sf, and the step at fs falls to the lower end of its 15 to 22 mV range. Bringing the node back to 158 fF with a smaller sense-line capacitor raises the split a code again, so the timer's fixed delay has to come down as well.
+With both blocks extracted (the layouts of attempts 5 and 6 below), readrun at 1.8 V, 27 C reads 91.5 (ff) to 103.5 mV (sf) at code 0 and 184.0 (fs) to 218.3 mV (sf) at code 6, with a mean step of 15.1 (fs) to 19.0 mV (sf) (build/runs/drawn_readrun_all), against 87.3 to 97.3 mV, 189.5 to 221.4 mV and 16.6 to 20.7 mV with both on their schematics (make tracking). The timer's later sense enable is partly offset by a heavier sense node: the drawn amplifier adds its sense-line wire (8.1 fF a line) and the diffusion of its precharge, equaliser, isolation devices and their dummies, so readrun's sense node is 179 to 188 fF in place of about 158 fF. Code 0 then reads above the 100 mV point at ss and sf, and the step at fs falls to the lower end of its 15 to 22 mV range. Bringing the node back to 158 fF with a smaller sense-line capacitor raises the split a code again, so the timer's fixed delay has to come down as well.
 
 The amplifier's charge comes from its latch nodes and its tail. sarun (one amplifier and its output latch, four reads at tt) gives 95.3 fC a read extracted against 60.6 fC on the schematic, with SAE to Q at 779 against 571 ps and a sense node of 172.7 against 158.5 fF (build/runs/drawn_sarun_ext and drawn_sarun_sch). Deleting capacitors from the extracted netlist (build/runs/drawn_sarun_variants) gives 89.5 fC without the 2.5 fF between la and lb, whose met2 tracks run side by side over most of the cell's height, 78.5 fC without any wire on la and lb, 91.3 fC without the wire on sae and 92.7 fC without the wire on tail. The rest, about 18 fC, is in the devices as drawn: the tail diffusion is 3.9 um2 with 34 um of edge against 1.74 um2 and 13.7 um in the schematic, and the four latch dummies carry their gates on tail.
 
