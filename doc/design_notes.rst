@@ -533,7 +533,7 @@ With both blocks extracted (the layouts of attempts 5 and 6 below), readrun at 1
 
 The amplifier's charge comes from its latch nodes and its tail. sarun (one amplifier and its output latch, four reads at tt) gives 95.3 fC a read extracted against 60.6 fC on the schematic, with SAE to Q at 779 against 571 ps and a sense node of 172.7 against 158.5 fF (build/runs/drawn_sarun_ext and drawn_sarun_sch). Deleting capacitors from the extracted netlist (build/runs/drawn_sarun_variants) gives 89.5 fC without the 2.5 fF between la and lb, whose met2 tracks run side by side over most of the cell's height, 78.5 fC without any wire on la and lb, 91.3 fC without the wire on sae and 92.7 fC without the wire on tail. The rest, about 18 fC, is in the devices as drawn: the tail diffusion is 3.9 um2 with 34 um of edge against 1.74 um2 and 13.7 um in the schematic, and the four latch dummies carry their gates on tail.
 
-The macro's configuration therefore still simulates the amplifier and the timer as schematics, and signoff/pending lists the drawn blocks in the macro as not built. The attempts so far:
+The macro's configuration therefore still simulates the amplifier and the timer as schematics, and signoff/pending lists the drawn blocks in the macro as not built. Its layout keys reach the plain decks only: the command benches (trim, energy, model and sweepblocks) take the sub-block from the extracted netlist and every other block from cells/, so a production trim started with both keys in a working copy read code 0 exactly as on the schematic blocks (81.9, 80.4 and 84.9 mV at tt, ss and sf) and was stopped. Those benches must take the drawn amplifier and timer from the extracted netlist as well. The attempts so far:
 
 .. list-table::
    :header-rows: 1
