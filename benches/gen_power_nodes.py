@@ -15,7 +15,9 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "cells"))
+sys.path.insert(0, str(ROOT))
 import gen_top  # noqa: E402
+from rqmeasure.netlist import NetlistError, statements  # noqa: E402
 
 GENERATOR = "benches/gen_power_nodes.py"
 SUPPLY = "vdd"
@@ -32,22 +34,6 @@ BLOCKS = {
 
 class GeneratorError(Exception):
     pass
-
-
-def statements(text):
-    """Lines with their continuations joined; comments and blank lines kept."""
-    out, last = [], None
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        if line.startswith("+"):
-            if last is None:
-                raise GeneratorError(f"continuation with nothing to continue: {line!r}")
-            out[last] += " " + line[1:].strip()
-        else:
-            out.append(line)
-            if line.strip() and not line.lstrip().startswith("*"):
-                last = len(out) - 1
-    return out
 
 
 def library_ports(cells):
@@ -192,5 +178,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except GeneratorError as error:
+    except (GeneratorError, NetlistError) as error:
         sys.exit(f"{GENERATOR}: {error}")

@@ -12,6 +12,7 @@ import pathlib
 import re
 import sys
 
+from .netlist import NetlistError, statements
 from .waveform import MeasurementError
 
 DEVICE = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
@@ -33,16 +34,14 @@ class Block:
 
 
 def read_subcircuits(texts):
-    """{name: [(instance name, cell)]} of every .subckt, continuation lines joined."""
+    """{name: [(instance name, cell)]} of every .subckt."""
     subcircuits = {}
     current = None
     for text in texts:
-        lines = []
-        for line in text.splitlines():
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
+        try:
+            lines = statements(text)
+        except NetlistError as error:
+            raise MeasurementError(str(error)) from error
         for line in lines:
             words = line.split()
             if not words or words[0].startswith("*"):
