@@ -8,12 +8,11 @@ of a powerblocks run folder beside those of a powernodes run folder.
 
 import dataclasses
 import math
-import os
 import pathlib
 import re
 import sys
 
-from .waveform import MeasurementError
+from .waveform import MeasurementError, bench_log
 
 BLOCKS = {"clock": "clock generator", "select": "block select"}
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -114,13 +113,7 @@ def main(argv):
             raise MeasurementError("usage: compare BLOCKS_FOLDER NODES_FOLDER")
         lines = compare(run_log(argv[1]), run_log(argv[2]))
     else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set")
-        path = pathlib.Path(folder) / "run.log"
-        if not path.is_file():
-            raise MeasurementError(f"{path} is missing")
-        lines = report(path.read_text())
+        lines = report(bench_log())
     print("\n".join(lines))
 
 

@@ -7,12 +7,10 @@ mean steps, with the code step that sets it.
 """
 
 import math
-import os
-import pathlib
 import re
 import sys
 
-from .waveform import MeasurementError
+from .waveform import MeasurementError, bench_log
 
 CODES = 8
 FIGURE = re.compile(r"\s*(t_sae_code(\d+)_ps)\s*=\s*(\S+)")
@@ -59,16 +57,7 @@ def report(text):
 
 
 def main(argv):
-    if argv:
-        path = pathlib.Path(argv[0])
-    else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set")
-        path = pathlib.Path(folder) / "run.log"
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    print("\n".join(report(path.read_text())))
+    print("\n".join(report(bench_log(argv[0] if argv else None))))
 
 
 if __name__ == "__main__":

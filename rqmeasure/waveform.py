@@ -1,6 +1,7 @@
 """Reading ngspice wrdata files and finding threshold crossings."""
 
 import math
+import os
 import pathlib
 
 import numpy as np
@@ -8,6 +9,19 @@ import numpy as np
 
 class MeasurementError(Exception):
     """The input cannot give a trustworthy figure."""
+
+
+def bench_log(path=None):
+    """Text of a bench's run.log: the path given, or run.log in $SIGNOFF_DIR for a post script."""
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasurementError("SIGNOFF_DIR is not set")
+        path = pathlib.Path(folder) / "run.log"
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    return path.read_text()
 
 
 def read_wrdata(path, required=()):
