@@ -352,6 +352,6 @@ Three blocks are drawn under the kit's logic rules (layout/) and are clean in th
 Open items
 ----------
 
-These design aims of the project are not yet met, and signoff/pending lists them with their figures: power within the 180 uW design target (198.9 uW), the pattern bench's split within 5 mV of a run at a 1e-15 C charge tolerance read by read (up to 9.7 mV at fs), a lighter sense node, an access of at most 3.3 ns at the worst corner, the whole CI run within the 150 CPU-minute aim (164.4), and the drawn sense amplifier and timer in the macro's benches, which with both extracted read 218.6 uW at tt against the 200 uW limit. Every figure above uses the schematic amplifier and timer.
+These design aims of the project are not yet met, and signoff/pending lists them with their figures: power within the 180 uW design target (198.9 uW), the pattern bench's split within 5 mV of a run at a 1e-15 C charge tolerance read by read (up to 9.7 mV at fs), a lighter sense node, an access of at most 3.3 ns at the worst corner, the whole CI run within the 150 CPU-minute aim (164.4), and the drawn sense amplifier and timer in the macro's benches, which with both extracted read 218.6 uW at tt against the 200 uW limit (power bench in a working copy with both layout keys, build/runs/drawn_power_both). Every figure above uses the schematic amplifier and timer.
 
 No row is out of reach.

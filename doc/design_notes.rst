@@ -558,7 +558,7 @@ The macro's configuration therefore still simulates the amplifier and the timer 
      - hit lines 3.73 to 4.61 fF down to 1.011 to 1.015 fF, the detector within 1.3 ps of the schematic, r0 3.40 fF, but the ramp 4.86 fF; code 0 at 429.6 ps and the step 78.4 ps at tt (timerrun, build/timer_drawn); kept
    * - 6
      - amplifier: each output inverter beside the latch node it reads, so the latch tracks run short and side by side for 1.3 um in place of 4.4 um, minimum-width inner tracks, latch NMOS dummies at 0.15 um length (gate, source and drain on tail), tail coupling of la and lb balanced
-     - la and lb 6.69 to 6.00 fF of wire, la to lb 2.51 to 1.86 fF; 90.1 fC a read, SAE to Q 762 ps (sarun, build/runs/drawn_sarun_ext2); offset 1.1 mV without mismatch; kept. The dummies at the pair's 0.6 um length would give about 93 fC
+     - la and lb 6.69 to 6.00 fF of wire, la to lb 2.51 to 1.86 fF; 90.1 fC a read, SAE to Q 762 ps (sarun, build/runs/drawn_sarun_ext2); offset 1.1 mV without mismatch (build/runs/sa_offset_nominal); kept. The dummies at the pair's 0.6 um length would give about 93 fC
 
 With the layouts of attempts 5 and 6 both blocks extracted give 216.04 uW (make powerblocks at tt, build/runs/drawn_pb_final: amplifiers 21.02 uA, timer 15.78 uA), still 16 uW above the limit, and the wire-load estimates of attempt 3 would take about 1.7 uW more off. The rest must come out of the circuits: the amplifier's latch nodes and tail, and the periphery blocks that the power section of the README lists above their budgets.
 

@@ -82,7 +82,7 @@ The drawn sense amplifier and timer are judged alone, extracted, in signoff/rq_s
 | sa_offset_drawn: offset of the extracted amplifier with its read mux and load, 30 fixed seeds, mean minus and plus three sigma (offset) | within -36 and 36 mV | -21.9 / +21.9 | | | | | met |
 | trim_dnl: largest distance of a step between adjacent codes 0 to 7 from the mean step, extracted timer alone (timerrun) | at most 0.5 mean step | 0.057 | 0.035 | 0.049 | 0.049 | 0.047 | met |
 
-The amplifier's offset has a mean of +0.02 mV and a sigma of 7.30 mV extracted, against -1.0 and 6.67 mV on its schematic, and 1.1 mV without mismatch. A planted layout fault, la's met2 track drawn 10.95 um on past its inverter (tests/faults/sense_amp_long_latch_track.patch, still clean in DRC and LVS), fails sa_offset_drawn. The macro's configuration does not yet simulate these two blocks extracted: with both given their layout keys the power bench reads 218.6 uW at tt against the 200 uW limit, and the timer's wiring adds 70 ps from the wordline to SAE at code 0 (design notes). signoff/pending lists the drawn blocks in the macro as not built.
+The amplifier's offset has a mean of +0.02 mV and a sigma of 7.30 mV extracted, against -1.0 and 6.67 mV on its schematic (make mismatch table below and the sa_offset row), and 1.1 mV extracted without mismatch (build/runs/sa_offset_nominal). A planted layout fault, la's met2 track drawn 10.95 um on past its inverter (tests/faults/sense_amp_long_latch_track.patch, still clean in DRC and LVS), fails sa_offset_drawn. The macro's configuration does not yet simulate these two blocks extracted: with both given their layout keys in a working copy the power bench reads 218.6 uW at tt against the 200 uW limit (build/runs/drawn_power_both, 216.04 uW with the present layouts in make powerblocks, build/runs/drawn_pb_final), and the extracted timer adds 70 ps from the wordline to SAE at code 0 (readrun, build/runs/drawn_readrun_timer; design notes). signoff/pending lists the drawn blocks in the macro as not built.
 
 The pattern bench writes and reads the checkerboard (even words 0x55, odd words 0xAA), its inverse, and a pass with a different value in every word, and it checks a read of opposite data right after a write in each sub-block. The smallest split of the five corners is 112.8 mV at fs and of the run 102.6 mV at ss, 1.62 V, 125 C, both above the project's 90 mV aim. The power, 198.9 uW, meets the 200 uW limit by 1.1 uW (Power below). The three planted faults of this configuration each fail their row in the same run: the bitcell with its pull-down and access sizes swapped (read_snm), the precharge released late, overlapping the wordline (model_split), and the self-test comparing the inverse pass against the true pattern (logic_bench); the drawn sub-block with a missing contact fails lvs in signoff/rq_subblock.toml. Open items are listed in signoff/pending with their reasons and figures. The clean clone has no ../shared/lock beside it, so its lock check had nothing to compare (N/A).
 
@@ -308,7 +308,7 @@ Three blocks are drawn under the kit's logic rules with klayout.db scripts in la
 
 The 64 data cells fill 73 % of the sub-block. The long access (0.42/1.3) and pull-up (0.42/1.0) devices that set the read current make the cell large. Wiring capacitance per line in the extracted netlist (`signoff extract signoff/rq_subblock.toml`): bitline 5.1 fF, complement 4.85 fF, replica bitline 4.4 fF, wordline 13.0 fF, dummy wordline 14.5 fF.
 
-The sense amplifier is as wide as a column, so the eight tile in a row under the array with their sense lines on the sub-block's sense tracks. Its latch NMOS, latch PMOS and isolation pairs are each drawn in two rows as a common centroid with a dummy finger at each row end, its two sense-line loads are mirror images, and la and lb cross over on two met1 lines of equal length. Each output inverter sits beside the latch node it reads (set leaves at the left edge, rst at the right). The latch NMOS dummies carry their gates on the tail and are drawn at 0.15 um rather than the pair's 0.6 um, at the pair's own spacing, so that their gates add little to the tail's swing. The extracted la and lb carry 6.00 and 6.01 fF of wire. The timer's seven trim units sit in one row of nine slots in the order dummy, 2, 1, 2, 0, 2, 1, 2, dummy (the TRIM bit of each unit), so the units of each bit share one centre, and each slot is the same drawing of a 2.1/0.72 um capacitor with its transmission gate. Its eight cell copies use the bitcell's access and pull-down geometry. Each replica input has one of four identical slices at 1.05 um pitch, a column of the cascode switch, the detector inverter and the hold device that its detector drives, with rbl0 to rbl3 entering on equal met2 stubs and each hit line one straight li column. The extracted hit lines carry 1.011 to 1.015 fF of wire, the ramp 4.86 fF and each unit node 0.95 to 0.98 fF.
+The sense amplifier is as wide as a column, so the eight tile in a row under the array with their sense lines on the sub-block's sense tracks. Its latch NMOS, latch PMOS and isolation pairs are each drawn in two rows as a common centroid with a dummy finger at each row end, its two sense-line loads are mirror images, and la and lb cross over on two met1 lines of equal length. Each output inverter sits beside the latch node it reads (set leaves at the left edge, rst at the right). The latch NMOS dummies carry their gates on the tail and are drawn at 0.15 um rather than the pair's 0.6 um, at the pair's own spacing, so that their gates add little to the tail's swing. The extracted la and lb carry 6.00 and 6.01 fF of wire (`signoff extract signoff/rq_sense_amp.toml`). The timer's seven trim units sit in one row of nine slots in the order dummy, 2, 1, 2, 0, 2, 1, 2, dummy (the TRIM bit of each unit), so the units of each bit share one centre, and each slot is the same drawing of a 2.1/0.72 um capacitor with its transmission gate. Its eight cell copies use the bitcell's access and pull-down geometry. Each replica input has one of four identical slices at 1.05 um pitch, a column of the cascode switch, the detector inverter and the hold device that its detector drives, with rbl0 to rbl3 entering on equal met2 stubs and each hit line one straight li column. The extracted hit lines carry about 1.01 fF of wire each, the ramp 4.86 fF and each unit node 0.95 to 0.98 fF (`signoff extract signoff/rq_sae_timer.toml`).
 
 The macro's area below is an estimate: `make area` (rqmeasure.area) adds the drawn blocks' bounding boxes to the periphery not yet drawn, which it gives the transistor count of its schematic times the area per transistor of the drawn amplifier and timer (5.25 um2). It allows nothing for the wiring between blocks.
 
@@ -335,7 +335,7 @@ Against it stands what a chip designer would otherwise use for 32 words: `make f
 |---|---|---|
 | standard-cell area | 12065 um2 (264 flip-flops, 7928 um2 of them) | |
 | die area | 30151 um2 (core 28858 um2, 41.8 % used) | about 11800 um2 of blocks, estimate above |
-| power | 1128 uW at tt, 1.8 V, 25 C, the flow's default activity (inputs toggling 0.1 a cycle) | 198.9 uW at tt, a write and a read alternating with every bit changing (power row) |
+| power | 1128 uW at tt, 1.8 V, 25 C, the flow's default activity (inputs toggling 0.1 a cycle) | 198.9 uW at tt, a write and a read alternating with every bit changing (power row, CI run of 9b3b874, extracted sub-block, periphery schematic) |
 
 The two power figures do not share an activity, so they compare only in size. The flow's setup slack at tt is 0.86 ns and its route has no DRC or antenna violation.
 
