@@ -47,7 +47,7 @@ A read takes A and WEN high at the rising edge with CEN low. Only the selected s
 
 A write takes WEN low. The write drivers drive the registered data through the write mux of the selected sub-block while its wordline is high, until CLK falls. Q keeps the last read data.
 
-Standby is CEN high with CLK stopped low. Nothing is biased between accesses, so the macro draws only leakage in standby and the first access needs no wake-up beyond the input setup time. SAE fires once an access however long CLK stays high, and nothing in the array floats while CLK is high, so CLK can be slowed or stopped high.
+Standby is CEN high with CLK stopped low. Nothing is biased between accesses, so the macro draws only leakage in standby and the first access needs no wake-up beyond the input setup time. While CLK stays high after a read, the timer's ramp floats once SAE has risen, so the macro draws more than its standby leakage. Held high beyond the 1 us of the clkhigh bench, sense enable and the wordline fire again (seen failing at ff, 1.98 V, 125 C), while Q keeps the read data.
 
 The macro holds no feedback amplifier and no self-biased block. The sense amplifier is a latch that regenerates only while SAE is high, and the timer's ramp is discharged by read-cell copies that the access window and the replica detector switch, with no bias or reference between accesses. There is therefore no loop whose stability, and no bias point whose start-up, has to be shown.
 
@@ -68,7 +68,7 @@ Inputs are driven through 50 ohm with 50 ps edges, with 20 fF on each output. Th
      - slowest read to the output latch, 4.07 ns at ss (pattern, extracted, CI run)
    * - CLK high, most
      - none
-     - clkhigh: a read, a write and a read back with 1 us of CLK high, 0 errors and one SAE pulse a read at every corner (extracted)
+     - Q keeps the read data. Sense enable fires once an access for up to the 1 us of CLK high that clkhigh runs, and fires again when CLK is held high longer (seen failing at ff, 1.98 V, 125 C).
    * - CLK low, least
      - 3.0 ns
      - bitline and sense-line precharge after a write, ahead of a read of opposite data

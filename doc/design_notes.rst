@@ -568,3 +568,10 @@ Sense-enable delay that depends on the replica input
 ----------------------------------------------------
 
 With the edge on each replica input in turn, the timer fires code 0 at 429.6, 415.9, 398.8 and 382.5 ps at tt for rbl0 to rbl3 (timerrun, build/timer_drawn, extracted), and 386.9 to 343.0 ps on its schematic (build/timer_schematic), so the spread is the schematic's own. Over the corners it is 26.9 (sf) to 104.5 ps (fs) extracted and 23.5 to 98.2 ps on the schematic, up to a whole trim step at fs. The cause is the series hold stack: when the detector of an upper device fires, the devices below it stay on, and their internal nodes discharge with r0, while the detector of the device next to r0 cuts r0 off at once. The bench's rbl0 is the slowest input. Sub-block 0 is therefore read with the latest sense enable and sub-block 3 with the earliest. The pattern bench reads every sub-block, so its smallest split is taken over all four inputs. The four inputs can only be made alike in the schematic (a hold that releases r0 from any input in the same way, for instance a parallel stage driven by one NOR of the hits), which changes the timer's delay and the trim, so signoff/pending lists it as timer_input_spread.
+
+Sense enable firing again with CLK held high past 1 us
+-------------------------------------------------------
+
+A run of the whole macro with the sub-block, the eight sense amplifiers and the timer extracted, every input driven from a sky130_fd_sc_hd buffer and CLK held high 40 us an access, fired SAE nine times in one read at ff, 1.98 V, 125 C, code 3, the first extra pulse 10.4 us after CLK rose. The selected wordline rose again with every pulse. At code 0 the first extra pulse came 1.15 us after CLK rose, and sf, 1.98 V, 125 C, code 2, fired none in 20 us. Q held the read data throughout. The supply averaged 51.6 uA while CLK stayed high, against 1.45 uA in standby at the same corner. That run is not a bench of the project.
+
+Once SAE is up, sae_b releases the copies' pull-downs and rd_acc keeps the ramp's precharge off, so the ramp floats near ground. Leakage through the precharge device and the cascode switches lifts it to the trip point of the skewed inverter, thr falls, SAE falls and wl_en reopens the read, so the timer fires again. The skewed inverter conducts while the ramp sits between the rails. The circuit is unchanged. The datasheet and README give the clkhigh bench's 1 us as the only CLK high time that is checked.

@@ -222,3 +222,21 @@ The design as landed with the window-gated timer was reviewed with its stages pr
      - moderate
      - The new benches (overlap, 1.6 minutes) were kept short, and the pattern runs took 114 minutes in place of 139.5. A clean clone of 4145f82 with an empty HOME ran .ci/run to exit 0 in 164.4 CPU minutes (58.8 minutes, with other runs of the project sharing the machine at a lower priority), both configurations SIGNOFF PASS. ci_time stays pending against the project's 150 aim.
      - the README's run-time table, from a clean-clone run
+
+Finding after sign-off
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S-1
+     - CLK held high after a read, ff, 1.98 V, 125 C: the floating ramp leaks up, SAE and the wordline fire again. Q holds.
+     - moderate
+     - Circuit unchanged. Datasheet and README state it.
+     - clkhigh, 1 us only

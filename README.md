@@ -93,7 +93,7 @@ The pattern bench runs every access at the least times below, with inputs driven
 | parameter | value | reason |
 |---|---|---|
 | CLK high, least | 5.0 ns | slowest read, CLK rise to Q (4.07 ns at ss, 1.62 V, -40 C, CI run), with margin |
-| CLK high, most | none | sense enable fires once an access and the selected block's precharge returns once its wordline has fallen (clkhigh, 1 us of CLK high at every corner and crossing) |
+| CLK high, most | none | Q keeps the read data. Sense enable fires once an access for up to the 1 us of CLK high that clkhigh runs, and fires again when CLK is held high longer (seen failing at ff, 1.98 V, 125 C). |
 | CLK low, least | 3.0 ns | bitline and sense-line precharge after a write, ahead of an opposite read |
 | input setup to CLK rise | 3.0 ns | inputs change at the falling edge in the bench |
 | input hold after CLK rise | 0.3 ns | CEN rises at this time after a read (holdwake, pattern) |
