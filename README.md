@@ -347,7 +347,7 @@ The two power figures do not share an activity, so they compare only in size. Th
 
 Each macro bench holds one macro in one ngspice run of about 2.6 GB, and a slice bench (one sub-block with the whole periphery) about 1.5 GB. The gate cells hold fixed sizes, because ngspice keeps all 37 model bins of a kit device whose width is a parameter: with parametrised gates a macro run spent 59 to 66 s expanding its netlist and 30 s parsing it, now 13 and 3 s (design notes). Every run sets ngspice's device bypass, which skips a device whose terminals have not moved, and cut the device evaluation of a pattern run by 29 % with the same time points. `make test` runs `signoff run` on the macro's configuration with SIGNOFF_JOBS runs at once, one a core and as many as fit in the free memory at 2.8 GB a run with 1.5 GB kept for the drawn sub-block's configuration, which runs beside it with one job; on a two-core machine with 24 GB that is two, on this eight-core machine seven.
 
-`.ci/run` on a clean clone of 4145f82 with an empty HOME ended with exit 0 and SIGNOFF PASS on both configurations in 164.4 CPU minutes (162.8 user and 1.6 system, the shell's `times` over every process it started) and 58.8 minutes on this machine (eight cores, 23.5 GB), within the project's budget of 200 CPU minutes but not its 150 aim. Other runs of the project shared the machine at a lower priority, so the Makefile found memory for three macro runs at once, and the wall time is longer than the machine alone would give; the CPU minutes are the run's own. A second clean-clone run, of d09a5c7 (the same circuits and benches, with the documents, the pending list, doc/mismatch.csv and the compare command of rqmeasure.pattern as they now stand), on the otherwise idle machine with seven macro runs at once, ended with exit 0 and SIGNOFF PASS on both configurations in 164.5 CPU minutes (162.8 user and 1.7 system) and 29.4 minutes, with the same figures row for row. The latest clean-clone run, of 9b3b874 on the otherwise idle machine, adds the configurations of the drawn sense amplifier and timer (beside the macro with one job each) and ended with exit 0 and SIGNOFF PASS on all four configurations in 180.0 CPU minutes (177.4 user and 2.5 system) and 31.1 minutes; the amplifier's offset row and its fault, 30 samples each, took 5.5 minutes each on their one job, and the timer's configuration 1.5 minutes. A further clean-clone run, of c10ecf1 (the same circuits, benches and rows, with two measurement helpers shared), ended the same way with the same figures in 195.7 CPU minutes (193.0 user and 2.7 system) and 34.9 minutes, close to the budget; the two runs differ by the machine's speed, which has moved the same benches by about 12 % before. The earlier records of the same kind are 182.7 (9bb02d8, the design review's run), 183.8 (ed921d5) and 208.4 CPU minutes (1855f91), with the machine's speed moving the same benches by about 12 %. The minutes of each bench below are the times from each run's start to its last output in the run folders of the 4145f82 run, one thread a run, so they include a little waiting.
+`.ci/run` on a clean clone of 4145f82 with an empty HOME ended with exit 0 and SIGNOFF PASS on both configurations in 164.4 CPU minutes (162.8 user and 1.6 system, the shell's `times` over every process it started) and 58.8 minutes on this machine (eight cores, 23.5 GB), within the project's budget of 200 CPU minutes but not its 150 aim. Other runs of the project shared the machine at a lower priority, so the Makefile found memory for three macro runs at once, and the wall time is longer than the machine alone would give; the CPU minutes are the run's own. A second clean-clone run, of d09a5c7 (the same circuits and benches, with the documents, the pending list, doc/mismatch.csv and the compare command of rqmeasure.pattern as they now stand), on the otherwise idle machine with seven macro runs at once, ended with exit 0 and SIGNOFF PASS on both configurations in 164.5 CPU minutes (162.8 user and 1.7 system) and 29.4 minutes, with the same figures row for row. The latest clean-clone run, of 9b3b874 on the otherwise idle machine, adds the configurations of the drawn sense amplifier and timer (beside the macro with one job each) and ended with exit 0 and SIGNOFF PASS on all four configurations in 180.0 CPU minutes (177.4 user and 2.5 system) and 31.1 minutes; the amplifier's offset row and its fault, 30 samples each, took 5.5 minutes each on their one job, and the timer's configuration 1.5 minutes. A further clean-clone run, of c10ecf1 (the same circuits, benches and rows, with two measurement helpers shared), ended the same way with the same figures in 195.7 CPU minutes (193.0 user and 2.7 system) and 34.9 minutes, close to the budget; the two runs differ by the machine's speed, which has moved the same benches by about 12 % before. The latest clean-clone run, of de74533 (documents changed only since c10ecf1), ended with exit 0 and SIGNOFF PASS on all four configurations with 285.2 CPU minutes (282.0 user and 3.3 system) and 49.8 minutes, above the budget. Its six pattern runs took 187 minutes from first to last output against 114.2 in the run of 4145f82 (table below), so the machine ran the same benches about 1.6 times slower. The earlier records of the same kind are 182.7 (9bb02d8, the design review's run), 183.8 (ed921d5) and 208.4 CPU minutes (1855f91), with the machine's speed moving the same benches by about 12 %. The minutes of each bench below are the times from each run's start to its last output in the run folders of the 4145f82 run, one thread a run, so they include a little waiting.
 
 On a machine with two cores and 24 GB the Makefile starts two macro runs at once beside the sub-block's configuration, so the same run would take about 85 to 95 minutes there: half the CPU minutes of the two runs, and the faults' short runs at the end. That is an estimate from these runs, not a run on two cores.
 
@@ -368,7 +368,7 @@ On a machine with two cores and 24 GB the Makefile starts two macro runs at once
 | leakage | 1 | 0.7 |
 | snm, logic, reset, the three faults, DRC, LVS and extraction | | about 4 |
 | the drawn amplifier's and timer's configurations (run of 9b3b874): offset and its fault, 30 samples each, timerrun at five corners, DRC, LVS and extraction | 65 | about 13 |
-| all, from the shell's `times` | | 164.4 CPU minutes (4145f82), 180.0 and 195.7 with the drawn amplifier and timer (9b3b874, c10ecf1) |
+| all, from the shell's `times` | | 164.4 CPU minutes (4145f82), 180.0 and 195.7 with the drawn amplifier and timer (9b3b874, c10ecf1), 285.2 on a slower machine (de74533) |
 
 The pattern bench is two thirds of the run. Its cost is set by the accuracy that its split needs: every setting of ngspice's error control that thins its points moves the sense-enable edge by 100 to 300 ps (design notes), so the pattern runs keep the default error control and only the largest step and the Newton tolerances were eased.
 
